@@ -1,0 +1,39 @@
+# nitfir2 build, benches and tests
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/nitfir2.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+STIMULUS := build/stimulus
+
+# P1 of DAC period 0 starts on this CLK54 edge (bench/record.spice has the same timing)
+FIRST_P1 := $(shell sed -n 's/^\.param first_p1=\([0-9.e-]*\).*/\1/p' bench/record.spice)
+PERIODS := 72
+
+.PHONY: all build stimuli multitone thd taps ota_loop startup signoff test clean
+
+all: multitone
+
+include rtl/logic.mk
+
+build: logic stimuli
+
+stimuli: $(STIMULUS)/multitone.spice $(STIMULUS)/thd.spice $(STIMULUS)/taps.spice
+
+$(STIMULUS)/multitone.spice $(STIMULUS)/thd.spice: $(STIMULUS)/%.spice: measure/stimulus.py measure/spectra.py tools/coefficients.txt bench/record.spice
+	$(PYTHON) measure/stimulus.py $* $(STIMULUS) --first-p1 $(FIRST_P1) --periods $(PERIODS)
+
+$(STIMULUS)/taps.spice: measure/stimulus.py bench/record.spice
+	$(PYTHON) measure/stimulus.py taps $(STIMULUS) --first-p1 $(FIRST_P1) --periods 10
+
+# One bench at the typical corner, with its figures
+multitone thd taps ota_loop startup: build
+	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0
+
+# What CI runs: every configuration signed off, then the project's own tests
+test: build
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build
