@@ -467,29 +467,35 @@ meas ac pme find phe at=ugfe > /dev/null
 let chkcm = cpmq - pme
 
 * worst over the two CMFB phases
-let pm_n = {$iplot}.pmn1
-let pm_u = {$iplot}.pmu1
-let pm_z = {$iplot}.pmz1
-let ugf_n = {$iplot}.ugfn1
-let ugf_u = {$iplot}.ugfu1
-let ugf_z = {$iplot}.ugfz1
-if {$iplot}.pmn2 < pm_n
-  let pm_n = {$iplot}.pmn2
+foreach k n1 u1 z1 n2 u2 z2
+  let pm$k = {$iplot}.pm$k
+  let ugf$k = {$iplot}.ugf$k
 end
-if {$iplot}.pmu2 < pm_u
-  let pm_u = {$iplot}.pmu2
+let chkdm = {$iplot}.chkdm
+let polarity = {$iplot}.polarity
+let pm_n = pmn1
+let pm_u = pmu1
+let pm_z = pmz1
+let ugf_n = ugfn1
+let ugf_u = ugfu1
+let ugf_z = ugfz1
+if pmn2 < pm_n
+  let pm_n = pmn2
 end
-if {$iplot}.pmz2 < pm_z
-  let pm_z = {$iplot}.pmz2
+if pmu2 < pm_u
+  let pm_u = pmu2
 end
-if {$iplot}.ugfn2 < ugf_n
-  let ugf_n = {$iplot}.ugfn2
+if pmz2 < pm_z
+  let pm_z = pmz2
 end
-if {$iplot}.ugfu2 < ugf_u
-  let ugf_u = {$iplot}.ugfu2
+if ugfn2 < ugf_n
+  let ugf_n = ugfn2
 end
-if {$iplot}.ugfz2 < ugf_z
-  let ugf_z = {$iplot}.ugfz2
+if ugfu2 < ugf_u
+  let ugf_u = ugfu2
+end
+if ugfz2 < ugf_z
+  let ugf_z = ugfz2
 end
 let cpm_n = cpmn1
 let cpm_u = cpmu1
@@ -516,7 +522,7 @@ end
 * no DC solution, or the wrong sign voids the margins
 let fails = const.fails + const.opbad
 let void = const.opbad
-if abs({$iplot}.chkdm) > 2
+if abs(chkdm) > 2
   let fails = fails + 1
   let void = 1
   echo ota_loop: the differential injection misses check c by more than 2 degrees
@@ -526,7 +532,7 @@ if abs(chkcm) > 2
   let void = 1
   echo ota_loop: the common-mode split misses check q by more than 2 degrees
 end
-if {$iplot}.polarity < 0
+if polarity < 0
   let fails = fails + 1
   let void = 1
   echo ota_loop: OUTP falls when INP rises
@@ -562,7 +568,6 @@ let adcn = {$iplot}.adcn
 let adclo = {$iplot}.adclo
 let adchi = {$iplot}.adchi
 let gm = {$iplot}.gm
-let chkdm = {$iplot}.chkdm
 let isup = {$opplot}.isup
 let ibias = {$opplot}.ibias
 let cmc = {$opplot}.cmc
