@@ -287,13 +287,15 @@ op
 * each copy must sit at a DC solution, since a failed operating point silently becomes a
 * transient one
 foreach k n1 u1 z1 r1 n2 u2 z2 r2 lo hi
-  if abs(v(x{$k}.cmcset) - v(x{$k}.xota.cmc)) > 1e-3
+  let d = abs(v(x{$k}.cmcset) - v(x{$k}.xota.cmc))
+  if d > 1e-3
     let const.opbad = const.opbad + 1
     echo ota_loop: copy $k is not at a DC solution at cmc
   end
 end
 foreach k n1 u1 z1 n2 u2 z2 lo hi
-  if abs(v(inp$k) - v(vcmi$k)) > 1e-3
+  let d = abs(v(inp$k) - v(vcmi$k))
+  if d > 1e-3
     let const.opbad = const.opbad + 1
     echo ota_loop: copy $k is not at a DC solution at its summing nodes
   end

@@ -47,11 +47,13 @@ Xvbcmdiode vbcmbot VBCM VSS VSS sg13_lv_nmos w=3u l=0.5u ad=1.02p as=1.02p pd=6.
 * VBCM takes the refresh charge of 16 units of both OTAs each half period
 Xvbcmdec VBCM VSS cap_cmim w=11.5u l=11.5u
 
-* VBN, wide-swing diode of one sink finger, apart from the IREF pin
-Xvbnsrc vbntop VBP VDDA VDDA sg13_lv_pmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.68u ps=20.68u
-Xvbnpcas VBN pcasbias vbntop VDDA sg13_lv_pmos w=2.5u l=0.2u ad=0.85p as=0.85p pd=5.68u ps=5.68u
-Xvbnncas VBN ncasbias vbnbot VSS sg13_lv_nmos w=3u l=0.25u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-Xvbndiode vbnbot VBN VSS VSS sg13_lv_nmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* VBN, wide-swing diode of two sink fingers, apart from the IREF pin
+* Two units (20 uA) so that VBN charges the 10 pF of sink gates of both OTAs in about
+* 0.3 us after power-up.
+Xvbnsrc vbntop VBP VDDA VDDA sg13_lv_pmos w=20u l=0.5u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+Xvbnpcas VBN pcasbias vbntop VDDA sg13_lv_pmos w=5u l=0.2u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+Xvbnncas VBN ncasbias vbnbot VSS sg13_lv_nmos w=6u l=0.25u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
+Xvbndiode vbnbot VBN VSS VSS sg13_lv_nmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 
 * start-up
 * With no current anywhere, ncasbias is low, IREF rises and this device pulls VBP down and

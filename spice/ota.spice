@@ -84,7 +84,8 @@ Xpbmirn pcasgn pmirn VSS VSS sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u p
 Xpbdion pmirn pmirn VSS VSS sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * CMFB sense capacitors, 4 units from each output to cmc
-* The gate load on cmc is about 0.25 pF, so 4 units give a CM feedback factor near 0.3.
+* With about 0.25 pF of control gates on cmc, 4 units give a common-mode feedback factor of
+* 0.42, or 0.56 while the refresh capacitors are across them.
 XsenseP0 cmc OUTP cap_cmim w=4u l=4u
 XsenseP1 cmc OUTP cap_cmim w=4u l=4u
 XsenseP2 cmc OUTP cap_cmim w=4u l=4u
@@ -95,8 +96,8 @@ XsenseN2 cmc OUTN cap_cmim w=4u l=4u
 XsenseN3 cmc OUTN cap_cmim w=4u l=4u
 
 * CMFB refresh capacitors, 4 units a side
-* As large as the sense capacitors, so that cmc moves a third of the way to its steady state
-* each period and the output common mode settles within about 300 ns from any start.
+* As large as the sense capacitors, so that cmc moves about a third of the way to its steady
+* state each period and the output common mode settles within about 300 ns from any start.
 XrefreshP0 refpc refpo cap_cmim w=4u l=4u
 XrefreshP1 refpc refpo cap_cmim w=4u l=4u
 XrefreshP2 refpc refpo cap_cmim w=4u l=4u
@@ -106,7 +107,7 @@ XrefreshN1 refnc refno cap_cmim w=4u l=4u
 XrefreshN2 refnc refno cap_cmim w=4u l=4u
 XrefreshN3 refnc refno cap_cmim w=4u l=4u
 
-* refresh switches, 2/4 um transmission gates, about 30 kohm at 0.55 V on ss_cold
+* refresh switches, 2/4 um transmission gates, about 35 kohm at 0.55 V on ss_cold
 * CK1: refresh capacitors across VCMO and VBCM
 Xck1opn refpo CK1 VCMO VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xck1opp refpo CK1B VCMO VDDA sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
