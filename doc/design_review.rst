@@ -107,10 +107,11 @@ Second review
        from full scale, inside the image band. The mismatch row reads only
        bin 54.
      - serious
-     - Not fixed yet. The mismatch runs must also report bin 64 against
-       full scale, held to -40 dB, and the offset budget or an auto-zeroed
-       OTA must meet it.
-     - Not built yet (listed in signoff/pending).
+     - The multitone bench prints the 27 MHz tone (output bin 64) against
+       the 0.4 V full scale, and the project's own row offset_tone_mismatch
+       holds it to -40 dB in each of the eight mismatch samples. No
+       auto-zero was added. The offset budget rests on that row.
+     - offset_tone_mismatch row.
    * - 10
      - The common-mode loop also runs during reset, where the load is about
        1.2 pF instead of 1.75 pF and the multiplexer's phase lead is gone, so
@@ -119,7 +120,9 @@ Second review
      - ota_loop also runs the reset configuration (summing nodes at VCMI,
        outputs shorted, multiplexer open) and reports the worst common-mode
        margin of both states.
-     - cmfb_stability row.
+     - cmfb_stability row. At tt the reset configuration is the worst
+       common-mode case in the ota_loop run on the schematic (82.7 degrees
+       against 90.2 in transfer).
    * - 11
      - No bench powers up the common-mode references. With a 0.5 us time
        constant on VCMO the outputs are still 74 mV low at 1 us. A bench with
