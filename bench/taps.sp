@@ -6,9 +6,9 @@
 .include record.spice
 
 .param te_level={vddd}
-.param sel0_level={vddd * (tap - 2 * floor(tap / 2))}
-.param sel1_level={vddd * (floor(tap / 2) - 2 * floor(tap / 4))}
-.param sel2_level={vddd * floor(tap / 4)}
+.param sel0_level={vddd*(tap-2*floor(tap/2))}
+.param sel1_level={vddd*(floor(tap/2)-2*floor(tap/4))}
+.param sel2_level={vddd*floor(tap/4)}
 
 .save v(outp) v(outn)
 

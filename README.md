@@ -17,7 +17,26 @@ Two paths share the work as a double-sampled polyphase pair. Path A computes the
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic (transistors with estimated wire loads, no extracted layout), simulated in ngspice through `signoff`. The multitone, thd and mismatch figures come from the full sign-off run (`signoff run signoff/nitfir2.toml`, the same run that `make test` makes). The startup, ota_loop and taps figures come from `signoff sim signoff/nitfir2.toml BENCH --samples 0` on the same circuit. Limits are the specification's; a row that is not met stands in `signoff/pending`.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Passband deviation at 0.42 MHz | within 0.3 dB | -0.04 dB | -0.05 dB | **+0.41 dB** | -0.04 dB |
+| Passband deviation at 2.11 MHz | within 0.3 dB | -0.04 dB | -0.05 dB | **+0.34 dB** | -0.04 dB |
+| Passband deviation at 4.22 MHz | within 0.3 dB | -0.04 dB | -0.06 dB | +0.18 dB | -0.04 dB |
+| Passband deviation at 5.48 MHz | within 0.3 dB | -0.04 dB | -0.06 dB | +0.07 dB | -0.04 dB |
+| Image rejection, 4.22 MHz against 22.78 MHz | 40 dB or more | 55.9 dB | 55.8 dB | 54.5 dB | 55.9 dB |
+| Function error, 128 samples against the quantised design | -30 dB or less (-40 dB at tt) | -46.4 dB | -44.0 dB | **-25.3 dB** | -47.0 dB |
+| THD at 2.11 MHz, 0.8 Vpp differential | -50 dB or less | -81.7 dB | -76.2 dB | **-43.7 dB** | THD_FF |
+| Output common mode 1 us after power-up | 20 mV or less | 17.8 mV | 12.7 mV | 12.9 mV | **48.2 mV** |
+| Differential phase margin, worst configuration | 60 deg or more | 76.7 deg | 80.4 deg | 75.6 deg | 71.9 deg |
+| Common-mode phase margin, worst configuration (reset) | 45 deg or more | 82.7 deg | 83.9 deg | 88.2 deg | 81.6 deg |
+| Supply power at 1.2 V and 27 C | 6 mW or less | 3.51 mW | | | |
+| Tap read in test mode, worst of eight | within 1.5% of the largest tap | 0.48% | | | |
+
+Figures in bold miss their row. In the eight fixed-seed mismatch samples at tt, the image rejection is 55.2 to 56.3 dB (limit 40 dB) and the 27 MHz tone that the paths' offsets make is -41.7 to -67.5 dB against full scale (the project's own limit -40 dB). The logic bench in Icarus reports no failure and no unknown output at RTL and on the synthesised gates. The output settles to within 0.2 mV over the last nanosecond before each sampling instant at every corner.
+
+The noise row (a model estimate), the model's agreement and the logic's flow rows have no bench yet. A whole-circuit run takes about 23 CPU-minutes at tt, so the full sign-off run takes more than an hour on 8 cores. `doc/simulation_cost.md` has the details, and the notes in `doc/failures/` explain each miss.
 
 ## Tools
 
