@@ -2,7 +2,7 @@
 
 nitfir2 is a fully differential switched-capacitor interpolating FIR filter for the I channel of a transmit baseband on IHP SG13G2. It samples the I/Q DAC at 27 MS/s around a 0.55 V common mode and drives a new sample every 18.5 ns (54 MS/s) into 1 pF on each output, with the images of the 0 to 5.5 MHz band at least 40 dB down, so that the post-filter can be a first-order RC. It runs from 1.08 to 1.32 V and from -40 to 125 C.
 
-Two paths share the work as a double-sampled polyphase pair. Path A computes the even outputs from E0 = [-1, 7, 19, -1]/24 and path B the odd ones from E1 = [-1, 19, 7, -1]/24, so each OTA settles in a whole half period of 27 MHz. Each path has one PMOS-input folded-cascode OTA with switched-capacitor common-mode feedback, four banks of bottom-plate-sampled unit capacitors and a feedback capacitor of 24 units. A multiplexer interleaves the two paths into the load.
+Two paths share the work as a double-sampled polyphase pair. Path A computes the even outputs from E0 = [-1, 7, 19, -1]/24 and path B the odd ones from E1 = [-1, 19, 7, -1]/24, so each OTA settles in a whole half period of 27 MHz. Each path has one PMOS-input folded-cascode OTA with gain-boosted cascodes and switched-capacitor common-mode feedback, four banks of bottom-plate-sampled unit capacitors and a feedback capacitor of 24 units. A multiplexer interleaves the two paths into the load. The coefficients come from `tools/design_filter.py`, which designs the remez prototype and picks the unit counts. By design the quantised filter rejects the 22.78 MHz image by 56.1 dB and droops 0.48 dB at 5.5 MHz, and every passband figure below is measured against that quantised response (H(f)/2, with a DC gain of 1).
 
 ```
             +------------------------ path A (samples in P1, transfers in P2) ---+
@@ -17,7 +17,7 @@ Two paths share the work as a double-sampled polyphase pair. Path A computes the
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads, no extracted layout), simulated in ngspice through `signoff`. The multitone, thd and mismatch figures come from the full sign-off run (`signoff run signoff/nitfir2.toml`, the same run that `make test` makes). The startup, ota_loop and taps figures come from `signoff sim signoff/nitfir2.toml BENCH --samples 0` on the same circuit. Limits are the specification's; a row that is not met stands in `signoff/pending`.
+Every figure below comes from the schematic (transistors with estimated wire loads, no extracted layout), simulated in ngspice through `signoff`. The multitone, thd and mismatch figures come from the full sign-off run (`signoff run signoff/nitfir2.toml`, the same run that `make test` makes). The startup, ota_loop and taps figures come from `signoff sim signoff/nitfir2.toml BENCH --samples 0` on the same circuit. Limits are the specification's. A row that is not met stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
