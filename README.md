@@ -17,7 +17,7 @@ Two paths share the work as a double-sampled polyphase pair. Path A computes the
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads, no extracted layout), simulated in ngspice through `signoff`. The multitone, thd and mismatch figures come from the full sign-off run (`signoff run signoff/nitfir2.toml`, the same run that `make test` makes). The startup, ota_loop and taps figures come from `signoff sim signoff/nitfir2.toml BENCH --samples 0` on the same circuit. Limits are the specification's. A row that is not met stands in `signoff/pending`.
+Every figure below comes from the schematic (transistors with estimated wire loads, no extracted layout), simulated in ngspice through `signoff`. The multitone, thd and mismatch figures come from the full sign-off run (`signoff run signoff/nitfir2.toml`, the same run that `make test` makes). The startup, ota_loop and taps figures, and THD at ff_cold, come from `signoff sim signoff/nitfir2.toml BENCH --samples 0` on the same circuit. Limits are the specification's. A row that is not met stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -27,7 +27,7 @@ Every figure below comes from the schematic (transistors with estimated wire loa
 | Passband deviation at 5.48 MHz | within 0.3 dB | -0.04 dB | -0.06 dB | +0.07 dB | -0.04 dB |
 | Image rejection, 4.22 MHz against 22.78 MHz | 40 dB or more | 55.9 dB | 55.8 dB | 54.5 dB | 55.9 dB |
 | Function error, 128 samples against the quantised design | -30 dB or less (-40 dB at tt) | -46.4 dB | -44.0 dB | **-25.3 dB** | -47.0 dB |
-| THD at 2.11 MHz, 0.8 Vpp differential | -50 dB or less | -81.7 dB | -76.2 dB | **-43.7 dB** | THD_FF |
+| THD at 2.11 MHz, 0.8 Vpp differential | -50 dB or less | -81.7 dB | -76.2 dB | **-43.7 dB** | -86.3 dB |
 | Output common mode 1 us after power-up | 20 mV or less | 17.8 mV | 12.7 mV | 12.9 mV | **48.2 mV** |
 | Differential phase margin, worst configuration | 60 deg or more | 76.7 deg | 80.4 deg | 75.6 deg | 71.9 deg |
 | Common-mode phase margin, worst configuration (reset) | 45 deg or more | 82.7 deg | 83.9 deg | 88.2 deg | 81.6 deg |
