@@ -6,11 +6,11 @@ CONFIG := signoff/nitfir2.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS := build/stimulus
 
-# P1 of DAC period 0 starts on this CLK54 edge (bench/record.spice has the same timing)
+# Start of P1 of DAC period 0, from the record timing of the benches
 FIRST_P1 := $(shell sed -n 's/^\.param first_p1=\([0-9.e-]*\).*/\1/p' bench/record.spice)
 PERIODS := 72
 
-.PHONY: all build stimuli multitone thd taps ota_loop startup signoff test clean
+.PHONY: all build stimuli multitone thd taps ota_loop startup test clean
 
 all: multitone
 
