@@ -23,4 +23,4 @@ A whole-circuit run costs about 8 ms an iteration, or close to 10 us for each MO
 
 ## CI
 
-A full `signoff run` holds 16 whole-circuit runs (multitone and thd at four corners, eight mismatch samples), eight tap runs of 0.52 us, four start-up runs, the ota_loop runs and the tap runs again for the planted fault. On this machine's 8 cores the spec check of one full run took 66 minutes, against the 30 minutes that CI aims at. Whole-circuit runs then share the cores with the others and take up to about 32 minutes of wall time each, so their benches allow 90 minutes a run instead of signoff's default of 30.
+A full `signoff run` holds 16 whole-circuit runs (multitone and thd at four corners, eight mismatch samples), eight tap runs of 0.52 us, four start-up runs, the ota_loop runs and the tap runs again for the planted fault. On this machine's 8 cores the spec check of one full run took 66 minutes, against the 30 minutes that CI aims at. Whole-circuit runs then share the cores with the others, and in that run thd at ff_cold passed signoff's default limit of 30 minutes of wall time and was stopped, so the whole-circuit benches allow 90 minutes a run.
