@@ -2,7 +2,6 @@ nitfir2 logic phases and gaps
 
 .include $ROOT/build/logic/nitfir2_logic.spice
 
-.param vddd = 1.2
 .param tclk = {1/54e6}
 
 * supply and pins
@@ -31,7 +30,7 @@ Xlogic CLK54 RST_N TE SEL0 SEL1 SEL2 DACCLK
 + SE_B0 SE_B1 SE_B2 SE_B3 SD_B0 SD_B1 SD_B2 SD_B3 SDB_B0 SDB_B1 SDB_B2 SDB_B3
 + TR_B0 TR_B1 TR_B2 TR_B3 TR_B4 TR_B5 TR_B6 TR_B7 TR_B8 TR_B9 TR_B10 TR_B11 TR_B12 TR_B13 TR_B14 TR_B15
 + XD_B XDB_B RE_B RD_B RDB_B MX_B MXB_B
-+ CK1 CK1B CK2 CK2B VDDD VSS nitfir2_logic
++ CK1 CK1B CK2 CK2B CMR CMRB VDDD VSS nitfir2_logic
 Vss VSS 0 0
 
 * Gate loads of the switches that each line drives, at about 1.34 fF/um for
@@ -103,11 +102,11 @@ CXDB_A XDB_A 0 200f
 CXD_B XD_B 0 130f
 CXDB_B XDB_B 0 200f
 
-* summing-node reset 4 um, output short 33 um N and 66 um P
-CRE_A RE_A 0 8f
+* summing-node reset 32 um, output short 33 um N and 66 um P
+CRE_A RE_A 0 45f
 CRD_A RD_A 0 50f
 CRDB_A RDB_A 0 77f
-CRE_B RE_B 0 8f
+CRE_B RE_B 0 45f
 CRD_B RD_B 0 50f
 CRDB_B RDB_B 0 77f
 
@@ -123,6 +122,10 @@ CCK1B CK1B 0 15f
 CCK2 CK2 0 15f
 CCK2B CK2B 0 15f
 CDACCLK DACCLK 0 50f
+
+* CMFB reset switches of two OTAs, 34 um N and 64 um P each
+CCMR CMR 0 100f
+CCMRB CMRB 0 150f
 
 .control
 set num_threads=1

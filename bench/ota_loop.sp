@@ -131,7 +131,7 @@ iref vdda iref 10u
 vbsup vdda vddb 0
 xbias iref vbp vbpc vbnc vbn vbcm vddb 0 bias
 vsup vdda vddo 0
-xota inp inn outp outn vcmo vbp vbpc vbnc vbn vbcm ck1 ck1b ck2 ck2b vddo 0 ota
+xota inp inn outp outn vcmo vbp vbpc vbnc vbn vbcm ck1 ck1b ck2 ck2b 0 vddo vddo 0 ota
 Xrvcmi vcmi0 vcmi 0 rppd w=0.5u l=3.6u
 Xcvcmi vcmi 0 cap_cmim w=36u l=36u
 Xrvcmo vcmo0 vcmo 0 rppd w=0.5u l=3.6u

@@ -33,9 +33,6 @@ Iref vdda iref 10u
 
 Xdut inp inn outp outn iref clk54 dacclk rst_n te sel0 sel1 sel2 vdda vddd 0 nitfir2
 
-* the CMFB control nodes have no DC path, so the operating point starts them near VBCM
-.ic v(xdut.xpatha.xota.cmc)=0.38 v(xdut.xpathb.xota.cmc)=0.38
-
 * 1 pF loads
 XCloadp outp 0 cap_cmim w=25.8u l=25.8u
 XCloadn outn 0 cap_cmim w=25.8u l=25.8u

@@ -61,8 +61,8 @@ module nitfir2_drivers #(
         end
     end
 
-    // summing-node reset 4 um, output short 33 um N and 66 um P
-    sg13g2_inv_1   u_re  (.Y(RE),  .A(re_n));
+    // summing-node reset 32 um, output short 33 um N and 66 um P
+    sg13g2_inv_2   u_re  (.Y(RE),  .A(re_n));
     sg13g2_inv_4   u_rdb (.Y(RDB), .A(rdb_n));
     sg13g2_inv_4   u_rdt (.Y(RD),  .A(rd_n));
 

@@ -36,7 +36,9 @@ module nitfir2_logic (
     output wire        CK1,
     output wire        CK1B,
     output wire        CK2,
-    output wire        CK2B
+    output wire        CK2B,
+    output wire        CMR,
+    output wire        CMRB
 );
 
     wire        reset_meta_n, reset_sync_n;
@@ -90,6 +92,10 @@ module nitfir2_logic (
     sg13g2_nand2_2 u_p2_early_sample   (.Y(p2_early_sample_n),   .A(h_n),    .B(hd2_n4));
     sg13g2_nand2_2 u_p2_early_transfer (.Y(p2_early_transfer_n), .A(h_n),    .B(hd2_n4));
     sg13g2_nand2_2 u_p2_delayed        (.Y(p2_delayed_n),        .A(hd1_n),  .B(hd3_n));
+
+    // CMFB reset state of both OTAs, held while RST_N is low
+    sg13g2_inv_2 u_cmr  (.Y(CMR),  .A(RST_N));
+    sg13g2_inv_4 u_cmrb (.Y(CMRB), .A(CMR));
 
     // common-mode feedback clocks of both OTAs
     sg13g2_inv_2 u_ck1  (.Y(CK1),  .A(ck1_n));

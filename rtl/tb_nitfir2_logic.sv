@@ -22,6 +22,7 @@ module tb_nitfir2_logic;
     wire         XD_A, XDB_A, RE_A, RD_A, RDB_A, MX_A, MXB_A;
     wire         XD_B, XDB_B, RE_B, RD_B, RDB_B, MX_B, MXB_B;
     wire         CK1, CK1B, CK2, CK2B;
+    wire         CMR, CMRB;
 
     nitfir2_logic dut (.*);
 
@@ -35,6 +36,7 @@ module tb_nitfir2_logic;
     int failures = 0;
     int checks = 0;
     logic [WIDTH-1:0] ever_unknown = '0;
+    logic cmr_unknown = 1'b0;
 
     always #(PERIOD / 2) CLK54 = ~CLK54;
 
@@ -119,6 +121,15 @@ module tb_nitfir2_logic;
         for (int i = 0; i < WIDTH; i++)
             if (lines[i] === 1'bx || lines[i] === 1'bz)
                 ever_unknown[i] = 1'b1;
+        // the CMFB reset lines follow RST_N itself, not the halves
+        checks++;
+        if (CMR === 1'bx || CMR === 1'bz || CMRB === 1'bx || CMRB === 1'bz)
+            cmr_unknown = 1'b1;
+        if ({CMR, CMRB} !== {~RST_N, RST_N}) begin
+            failures++;
+            if (failures <= 10)
+                $display("CMR %b CMRB %b with RST_N %b at %0.3f ns", CMR, CMRB, RST_N, $realtime);
+        end
         if (lines !== want) begin
             failures++;
             if (failures <= 10)
@@ -178,7 +189,7 @@ module tb_nitfir2_logic;
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
-        $display("unknown_outputs = %0d", $countones(ever_unknown));
+        $display("unknown_outputs = %0d", $countones(ever_unknown) + 2 * cmr_unknown);
         $finish;
     end
 

@@ -1,5 +1,5 @@
 * Common-mode references taken from the DAC inputs
-.subckt cmref INP INN VCMO VCMI VSS
+.subckt cmref INP INN VCMO VCMI VBP VBN VDDA VSS
 
 * VCMO, 2 x 200 kohm across the inputs, no DC load, 0.2% differential load on the 250 ohm DAC
 XRO1 INP VCMO VSS rppd w=0.5u l=393u

@@ -1,9 +1,12 @@
 * Feedback capacitors and reset switches of one path
 .subckt feedback SUMP SUMN OUTP OUTN VCMI RE RD RDB VDDA VSS
 
-* summing nodes to VCMI, opened on the early phase before the output short
-XRP SUMP RE VCMI VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XRN SUMN RE VCMI VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* Summing nodes to VCMI, opened on the early phase before the output short.
+* The OTA stays active in reset and multiplies CF by 1 + gm x R_short / 2 as these switches
+* see it, about 6 with 3 mS and 2 kohm. At 16 um they keep that reset time constant near
+* 0.8 ns at ss_cold, so CF keeps under 0.02% of its last output after the 16.7 ns reset.
+XRP SUMP RE VCMI VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.2p as=4.4p pd=17.6u ps=26.4u
+XRN SUMN RE VCMI VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.2p as=4.4p pd=17.6u ps=26.4u
 
 * output short, 2 kohm at 0.55 V on ss_cold so that gm times R stays under 6 with 3 mS
 XON OUTP RD OUTN VSS sg13_lv_nmos w=33u l=0.13u ng=6 ad=6.6p as=8.4p pd=36u ps=45u

@@ -1,5 +1,5 @@
 * PMOS-input folded cascode with gain-boosted cascodes and switched-capacitor CMFB
-.subckt ota INP INN OUTP OUTN VCMO VBP VBPC VBNC VBN VBCM CK1 CK1B CK2 CK2B VDDA VSS
+.subckt ota INP INN OUTP OUTN VCMO VBP VBPC VBNC VBN VBCM CK1 CK1B CK2 CK2B CMR CMRB VDDA VSS
 
 * Sizes come from the gm/ID tables under build/gmid (tools/gmid/tables.py). The VBP devices
 * use the bias unit of 10 um / 0.5 um per 10 uA (gm/ID 16 at ss_cold, 11 at ss_hot), the VBN
@@ -127,9 +127,20 @@ Xck2onp refno CK2B OUTN VDDA sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68
 Xck2cnn refnc CK2 cmc VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xck2cnp refnc CK2B cmc VDDA sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
+* CMFB reset state, on while RST_N is low
+* cmc has no DC path of its own, so the reset state ties it to VBCM and the outputs to VCMO.
+* The operating point and power-up then start with the sense capacitors at VCMO - VBCM, as
+* in steady state. The output gates carry the OTA's common-mode error current in reset (7 to
+* 25 uA a side over the corners), so they are 16/32 um, about 4 kohm at 0.55 V on ss_cold.
+Xcmrc cmc CMR VBCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xcmrpn OUTP CMR VCMO VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.2p as=4.4p pd=17.6u ps=26.4u
+Xcmrpp OUTP CMRB VCMO VDDA sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.4p as=7.6p pd=35.2u ps=44u
+Xcmrnn OUTN CMR VCMO VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.2p as=4.4p pd=17.6u ps=26.4u
+Xcmrnp OUTN CMRB VCMO VDDA sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.4p as=7.6p pd=35.2u ps=44u
+
 * wire loads
 Xwires OUTP OUTN INP INN tail foldp foldn topp topn ncasgp ncasgn pcasgp pcasgn shiftp shiftn
 + nboostp nboostn nmirp nmirn pshiftp pshiftn pboostp pboostn pmirp pmirn cmc refpc refpo refnc refno
-+ VBP VBPC VBNC VBN VBCM VCMO CK1 CK1B CK2 CK2B VSS ota_wires
++ VBP VBPC VBNC VBN VBCM VCMO CK1 CK1B CK2 CK2B CMR CMRB VSS ota_wires
 
 .ends ota

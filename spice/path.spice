@@ -1,10 +1,10 @@
 * One path: OTA, feedback and four sampled tap banks
-.subckt path INP INN OUTP OUTN VCMI VCMO VBP VBPC VBNC VBN VBCM CK1 CK1B CK2 CK2B
+.subckt path INP INN OUTP OUTN VCMI VCMO VBP VBPC VBNC VBN VBCM CK1 CK1B CK2 CK2B CMR CMRB
 + SE0 SE1 SE2 SE3 SD0 SD1 SD2 SD3 SDB0 SDB1 SDB2 SDB3 TR0 TR1 TR2 TR3 TR4 TR5 TR6 TR7 TR8 TR9 TR10 TR11 TR12 TR13 TR14 TR15
 + XD XDB RE RD RDB VDDA VSS
 
 * SUMP drives OUTP down, so CF from SUMP to OUTP closes the loop
-Xota SUMN SUMP OUTP OUTN VCMO VBP VBPC VBNC VBN VBCM CK1 CK1B CK2 CK2B VDDA VSS ota
+Xota SUMN SUMP OUTP OUTN VCMO VBP VBPC VBNC VBN VBCM CK1 CK1B CK2 CK2B CMR CMRB VDDA VSS ota
 Xfeedback SUMP SUMN OUTP OUTN VCMI RE RD RDB VDDA VSS feedback
 
 * bank 0

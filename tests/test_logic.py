@@ -17,7 +17,7 @@ def path_ports(path):
 
 
 PORTS = ["CLK54", "RST_N", "TE", "SEL0", "SEL1", "SEL2", "DACCLK", *path_ports("A"), *path_ports("B"),
-         "CK1", "CK1B", "CK2", "CK2B", "VDDD", "VSS"]
+         "CK1", "CK1B", "CK2", "CK2B", "CMR", "CMRB", "VDDD", "VSS"]
 
 
 def run(command, cwd=REPOSITORY):
@@ -73,6 +73,7 @@ MUTANTS = {
     "multiplexers_open_in_reset": ("nitfir2_drivers.sv", ".A2(run_n), .B1(hold_early_n));", ".A2(run_n), .B1(1'b1));"),
     "cmfb_clock_low_in_reset": ("nitfir2_sequencer.sv", "assign ck1_n  = ~(p1_early | held);", "assign ck1_n  = ~p1_early;"),
     "output_short_of_b_open_in_p1": ("nitfir2_sequencer.sv", "assign rd_b_n  = ~(p2_delayed | ~run_b);", "assign rd_b_n  = ~p2_delayed;"),
+    "cmfb_reset_held_while_running": ("nitfir2_logic.sv", "sg13g2_inv_2 u_cmr  (.Y(CMR),  .A(RST_N));", "sg13g2_buf_2 u_cmr  (.X(CMR),  .A(RST_N));"),
 }
 
 
@@ -303,7 +304,7 @@ def fake_logic(offsets, late=None, resting=None, glitch=None):
     halves = 12
     states = [switches(half) for half in range(-1, halves)]
     sources = []
-    for port in PORTS[6:-2]:
+    for port in PORTS[6:-4]:
         complement = re.fullmatch(r"(SD|XD|RD|MX|CK\d)B(_[AB]\d?)?", port)
         switch = complement[1] + (complement[2] or "") if complement else port
         kind = "delayed" if re.match(r"[A-Z]+", switch)[0] in DELAYED else "early"
@@ -325,6 +326,7 @@ def fake_logic(offsets, late=None, resting=None, glitch=None):
             points += [(start + delay, before ^ bool(complement)), (start + delay + 0.05, after ^ bool(complement))]
         pwl = " ".join(f"{time:.4f}n {level * 1.2:g}" for time, level in points)
         sources.append(f"V{port} {port} VSS pwl({pwl})")
+    sources += ["VCMR CMR VSS 0", "VCMRB CMRB VSS 1.2"]
     return "\n".join([".subckt nitfir2_logic " + " ".join(PORTS), *sources, ".ends nitfir2_logic", ""])
 
 
@@ -333,7 +335,8 @@ def phase_bench(tmp_path, logic):
     deck = (REPOSITORY / "bench" / "logic_phases.sp").read_text()
     include = ".include $ROOT/build/logic/nitfir2_logic.spice"
     assert deck.count(include) == 1
-    deck = deck.replace(include, ".include logic.spice").replace("$ROOT", str(REPOSITORY))
+    # the corner's supply, which signoff's header gives the deck
+    deck = deck.replace(include, ".include logic.spice\n.param vddd = 1.2").replace("$ROOT", str(REPOSITORY))
     (tmp_path / "logic.spice").write_text(logic)
     (tmp_path / "bench.sp").write_text(deck)
     done = run(["ngspice", "-b", "bench.sp"], cwd=tmp_path)

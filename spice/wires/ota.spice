@@ -1,7 +1,7 @@
 * Estimated wire loads of the OTA, about 0.1 fF per um of route
 .subckt ota_wires OUTP OUTN INP INN tail foldp foldn topp topn ncasgp ncasgn pcasgp pcasgn shiftp shiftn
 + nboostp nboostn nmirp nmirn pshiftp pshiftn pboostp pboostn pmirp pmirn cmc refpc refpo refnc refno
-+ VBP VBPC VBNC VBN VBCM VCMO CK1 CK1B CK2 CK2B VSS
++ VBP VBPC VBNC VBN VBCM VCMO CK1 CK1B CK2 CK2B CMR CMRB VSS
 
 * outputs, across the cell to the CMFB and the output pins
 Coutp OUTP VSS 20f
@@ -54,5 +54,7 @@ Cck1 CK1 VSS 5f
 Cck1b CK1B VSS 5f
 Cck2 CK2 VSS 5f
 Cck2b CK2B VSS 5f
+Ccmr CMR VSS 5f
+Ccmrb CMRB VSS 5f
 
 .ends ota_wires
