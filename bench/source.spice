@@ -22,7 +22,27 @@ Rsel1 sel1_source sel1 1k
 Vsel2 sel2_source 0 {sel2_level}
 Rsel2 sel2_source sel2 1k
 
-* DAC, 250 ohm and 0.5 pF on each side
+* DAC
+* The stimulus loads each sample in the middle of P2, while the DAC holds. The DAC takes
+* it dac_delay after the simulated DACCLK rises, from the spice include of the configuration,
+* so the update follows the logic's own delay at every corner. The hold and its 200 ohm give
+* the step an edge of about 0.5 ns.
+Adacclk [dacclk] [dac_clock] dac_clock_input
+Adelay dac_clock dac_update_late dac_update_delay
+Aupdate [dac_update_late] [dac_update] dac_update_drive
+.model dac_clock_input adc_bridge in_low={vddd / 2} in_high={vddd / 2} rise_delay=1p fall_delay=1p
+.model dac_update_delay d_buffer rise_delay={dac_delay} fall_delay={dac_delay}
+.model dac_update_drive dac_bridge out_low=0 out_high=1 t_rise=20p t_fall=20p
+.model dac_hold_switch sw vt=0.5 vh=0.2 ron=200 roff=1e12
+Sholdp dac_next_p dac_held_p dac_update 0 dac_hold_switch
+Sholdn dac_next_n dac_held_n dac_update 0 dac_hold_switch
+Choldp dac_held_p 0 1p
+Choldn dac_held_n 0 1p
+Eoutp dacp 0 dac_held_p 0 1
+Eoutn dacn 0 dac_held_n 0 1
+XCdacclk dacclk 0 cap_cmim w=5.7u l=5.7u
+
+* DAC outputs, 250 ohm and 0.5 pF on each side
 Rdacp dacp inp 250
 Rdacn dacn inn 250
 XCdacp inp 0 cap_cmim w=18u l=18u

@@ -16,12 +16,14 @@ from spectra import MeasurementError
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 START_UP = 0.25e-6
-HEADER = ["time", "v(outp)", "time", "v(outn)"]
+OUTPUTS = ["v(outp)", "v(outn)"]
+PATH_OUTPUTS = ["v(xdut.aoutp)", "v(xdut.aoutn)", "v(xdut.boutp)", "v(xdut.boutn)"]
 SETTLED_INPUTS = 4
+COMMON_MODE = 0.55
 
 
-def read_wrdata(path):
-    """time and v(outp) - v(outn) from `wrdata output.txt v(outp) v(outn)`."""
+def read_vectors(path, names):
+    """time and each vector of `wrdata FILE NAMES`, which writes a time column before each."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: missing, the deck wrote no output")
@@ -30,28 +32,35 @@ def read_wrdata(path):
     while lines and not lines[-1].strip():
         lines.pop()
 
+    header = [word for name in names for word in ("time", name)]
     rows = []
     for number, line in enumerate(lines, start=1):
         fields = line.split()
         if number == 1 and fields and not is_number(fields[0]):
-            if [field.lower() for field in fields] != HEADER:
-                raise MeasurementError(f"{path}:1: header '{line.strip()}' is not {' '.join(HEADER)}")
+            if [field.lower() for field in fields] != header:
+                raise MeasurementError(f"{path}:1: header '{line.strip()}' is not {' '.join(header)}")
             continue
-        if len(fields) != 4 or not all(is_number(field) for field in fields):
-            raise MeasurementError(f"{path}:{number}: expected four numbers, got '{line.strip()}'")
+        if len(fields) != len(header) or not all(is_number(field) for field in fields):
+            raise MeasurementError(f"{path}:{number}: expected {len(header)} numbers, got '{line.strip()}'")
         rows.append([float(field) for field in fields])
 
     if len(rows) < 2:
         raise MeasurementError(f"{path}: fewer than two time points")
     data = np.array(rows)
-    time, positive, time_negative, negative = data.T
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: a value is not finite")
-    if not np.allclose(time, time_negative, rtol=1e-9, atol=1e-15):
-        raise MeasurementError(f"{path}: the two time columns differ")
+    time = data[:, 0]
+    if not np.allclose(data[:, 0::2], time[:, None], rtol=1e-9, atol=1e-15):
+        raise MeasurementError(f"{path}: the time columns differ")
     if not np.all(np.diff(time) > 0):
         raise MeasurementError(f"{path}: time does not increase on every line")
-    return time, positive - negative
+    return time, dict(zip(names, data[:, 1::2].T))
+
+
+def read_wrdata(path):
+    """time and v(outp) - v(outn) from `wrdata output.txt v(outp) v(outn)`."""
+    time, vectors = read_vectors(path, OUTPUTS)
+    return time, vectors["v(outp)"] - vectors["v(outn)"]
 
 
 def is_number(text):
@@ -110,7 +119,8 @@ def sampling_instants(first_p1, half_period, first_period):
 
 def measure(bench, output, stimulus):
     first_p1, half_period, periods, x = read_stimulus(stimulus, bench)
-    time, differential = read_wrdata(output)
+    time, vectors = read_vectors(output, OUTPUTS)
+    differential = vectors["v(outp)"] - vectors["v(outn)"]
 
     first_period = first_record_period(first_p1, half_period)
     if periods < first_period + spectra.INPUT_POINTS:
@@ -129,8 +139,28 @@ def measure(bench, output, stimulus):
     else:
         figures = spectra.multitone_figures(x_record, y, spectra.design_taps())
         figures["settling_mv"] = spectra.settling_mv(time, differential, instants)
+        common_mode = np.interp(instants[[0, -1]], time, (vectors["v(outp)"] + vectors["v(outn)"]) / 2)
+        figures["record_cm_start_mv"] = 1e3 * (common_mode[0] - COMMON_MODE)
+        figures["record_cm_drift_mv"] = 1e3 * abs(common_mode[-1] - common_mode[0])
+        figures["reset_residue_pct"] = reset_residue_pct(Path(output).with_name("paths.txt"), instants)
 
     return checked_figures(figures)
+
+
+def reset_residue_pct(path, instants):
+    """Largest differential output of either path as its reset ends, in percent of full scale.
+
+    Path B resets in P2, which ends at path A's sampling instants (the even ones), and
+    path A resets in P1, which ends at path B's."""
+    time, vectors = read_vectors(path, PATH_OUTPUTS)
+    if instants[-1] > time[-1] or instants[0] < time[0]:
+        raise MeasurementError(f"{path}: covers {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns, "
+                               f"not the record")
+    path_a = vectors["v(xdut.aoutp)"] - vectors["v(xdut.aoutn)"]
+    path_b = vectors["v(xdut.boutp)"] - vectors["v(xdut.boutn)"]
+    residue_a = np.interp(instants[1::2], time, path_a)
+    residue_b = np.interp(instants[0::2], time, path_b)
+    return 100 * max(np.abs(residue_a).max(), np.abs(residue_b).max()) / spectra.FULL_SCALE
 
 
 def checked_figures(figures):

@@ -264,17 +264,20 @@ def test_pwl_source_holds_and_steps(tmp_path):
     words = text.split("PWL(")[1].split(")")[0].split()
     times = [float(word.rstrip("n")) * 1e-9 for word in words[0::2]]
     levels = [float(word) for word in words[1::2]]
-    update = 10e-9 + 3e-9
-    assert np.interp(update - 0.1e-9, times, levels) == pytest.approx(0.55 - 0.1)
-    assert np.interp(update + 0.6e-9, times, levels) == pytest.approx(0.55 + 0.05)
-    assert np.interp(update + 37.037e-9 + 0.6e-9, times, levels) == pytest.approx(0.55 - 0.1)
-    assert "Vdacn dacn 0 PWL(" in text
+    # each sample is loaded in the middle of the P2 before its period
+    load = 10e-9 - 37.037e-9 / 4
+    assert load > 0
+    assert np.interp(load - 0.1e-9, times, levels) == pytest.approx(0.55 - 0.1)
+    assert np.interp(load + 0.2e-9, times, levels) == pytest.approx(0.55 + 0.05)
+    assert np.interp(load + 37.037e-9 + 0.2e-9, times, levels) == pytest.approx(0.55 - 0.1)
+    assert np.interp(10e-9 + 3e-9, times, levels) == pytest.approx(0.55 + 0.05)
+    assert "Vnextn dac_next_n 0 PWL(" in text
 
 
 def test_taps_stimulus_steps_halfway():
     record, initial, values, _ = stimulus.build("taps", 41.3e-9, 20)
     assert initial == 0.2 and values[9] == 0.2 and values[10] == -0.2
-    assert record["step_start_s"] == pytest.approx(41.3e-9 + 10 * 2 / 54e6 + 3e-9)
+    assert record["step_loaded_s"] == pytest.approx(41.3e-9 + 9.75 * 2 / 54e6)
 
 
 # post.py
@@ -289,11 +292,13 @@ def write_stimulus(folder, kind, periods=75):
     return record, path
 
 
-def write_output(path, record, y, changes, sample_shift=0, header=True, stop_half=None):
-    """Held output that reaches y[n] at its instant, with a known change over the last ns."""
+def write_output(path, record, y, changes, sample_shift=0, header=True, stop_half=None, drift=0.0):
+    """Held output that reaches y[n] at its instant, with a known change over the last ns.
+    The common mode rises by drift volts from the first to the last sample of the record."""
     half = record["half_period_s"]
     first_period = post.first_record_period(record["first_p1_s"], half)
     last_half = 2 * (first_period + 64) + 1
+    first_instant = record["first_p1_s"] + 2 * (first_period + 1) * half
     points = [(0.0, 0.0)]
     for q in range(stop_half or last_half):
         start = record["first_p1_s"] + q * half
@@ -304,9 +309,30 @@ def write_output(path, record, y, changes, sample_shift=0, header=True, stop_hal
 
     lines = [" time            v(outp)         time            v(outn)        "] if header else []
     for time, level in points:
-        lines.append(f" {time:.8e}  {0.55 + level / 2:.8e}  {time:.8e}  {0.55 - level / 2:.8e} ")
+        common_mode = 0.55 + drift * (time - first_instant) / (127 * half)
+        lines.append(f" {time:.8e}  {common_mode + level / 2:.8e}  {time:.8e}  {common_mode - level / 2:.8e} ")
     path.write_text("\n".join(lines) + "\n")
+    write_paths(path.with_name("paths.txt"), record, {}, {})
     return first_period
+
+
+def write_paths(path, record, residue_a, residue_b, header=True):
+    """Each path's output: 0.3 V while it transfers, and in the last 2 ns of its reset the
+    residue given for that half (q counts halves from the first P1), 0.01 mV elsewhere."""
+    half = record["half_period_s"]
+    first_period = post.first_record_period(record["first_p1_s"], half)
+    points = [(0.0, 0.0, 0.0)]
+    for q in range(2 * (first_period + 66)):
+        start = record["first_p1_s"] + q * half
+        a = residue_a.get(q, 1e-5) if q % 2 == 0 else 0.3
+        b = residue_b.get(q, 1e-5) if q % 2 == 1 else 0.3
+        points += [(start + 1e-9, 0.3 if q % 2 == 0 else a, 0.3 if q % 2 == 1 else b),
+                   (start + half - 2e-9, a, b), (start + half + 0.5e-9, a, b)]
+    lines = [" time v(xdut.aoutp) time v(xdut.aoutn) time v(xdut.boutp) time v(xdut.boutn)"] if header else []
+    for time, a, b in points:
+        lines.append(" ".join(f"{value:.8e}" for value in (time, 0.55 + a / 2, time, 0.55 - a / 2,
+                                                            time, 0.55 + b / 2, time, 0.55 - b / 2)))
+    path.write_text("\n".join(lines) + "\n")
 
 
 def run_post(bench, stimulus_path, environment):
@@ -340,13 +366,66 @@ def test_post_multitone_known_answer(tmp_path, header):
     assert post.first_record_period(FIRST_P1, 1 / 54e6) == 5
     assert list(figures) == ["passband_dev_0p42_db", "passband_dev_2p11_db", "passband_dev_4p22_db",
                              "passband_dev_5p48_db", "image_rejection_db", "function_error_db",
-                             "offset_tone_db", "settling_mv"]
+                             "offset_tone_db", "settling_mv", "record_cm_start_mv", "record_cm_drift_mv",
+                             "reset_residue_pct"]
     for name in list(figures)[:4]:
         assert figures[name] == pytest.approx(20 * np.log10(1.001), abs=2e-4)
     assert figures["image_rejection_db"] == pytest.approx(DESIGN_IMAGE_REJECTION_DB, abs=0.01)
     assert figures["function_error_db"] == pytest.approx(-60.0, abs=0.01)
     assert figures["offset_tone_db"] < -80
     assert figures["settling_mv"] == pytest.approx(0.7, abs=1e-3)
+    assert figures["record_cm_start_mv"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["record_cm_drift_mv"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["reset_residue_pct"] == pytest.approx(0.0025, abs=1e-4)
+
+
+@pytest.mark.parametrize("drift", [3e-3, -6e-3])
+def test_post_common_mode_drift_of_either_sign(tmp_path, drift):
+    figures = figures_of(multitone_run(tmp_path, drift=drift))
+    assert figures["record_cm_drift_mv"] == pytest.approx(abs(drift) * 1e3, abs=0.01)
+    assert figures["record_cm_start_mv"] == pytest.approx(0.0, abs=0.01)
+    assert figures["function_error_db"] == pytest.approx(-60.0, abs=0.01)
+
+
+# worst residue of path A or of path B, in both orders, with a larger one before the record
+@pytest.mark.parametrize("worst_path", ["a", "b"])
+def test_post_reset_residue_takes_the_worst_path(tmp_path, worst_path):
+    record, stimulus_path = write_stimulus(tmp_path, "multitone")
+    first_period = post.first_record_period(FIRST_P1, record["half_period_s"])
+    start = 2 * (first_period + 1)
+    x_record = np.roll(record["x"], -first_period)
+    write_output(tmp_path / "output.txt", record, spectra.design_output(x_record, H), {})
+    residue_a = {start + 20: 0.2e-3, start - 10: 4e-3}
+    residue_b = {start + 31: -0.1e-3, start - 3: 4e-3}
+    if worst_path == "b":
+        residue_a[start + 20], residue_b[start + 31] = -0.1e-3, 0.2e-3
+    write_paths(tmp_path / "paths.txt", record, residue_a, residue_b)
+    figures = figures_of(run_post("multitone", stimulus_path, dict(os.environ, SIGNOFF_DIR=str(tmp_path))))
+    assert figures["reset_residue_pct"] == pytest.approx(0.05, abs=1e-4)
+
+
+def test_post_reset_residue_at_the_end_of_the_reset(tmp_path):
+    """A residue read at the end of the transfer, half a period off, would be 75%."""
+    record, stimulus_path = write_stimulus(tmp_path, "multitone")
+    first_period = post.first_record_period(FIRST_P1, record["half_period_s"])
+    write_output(tmp_path / "output.txt", record, np.zeros(128), {})
+    write_paths(tmp_path / "paths.txt", record, {2 * (first_period + 1) + 40: -0.4e-3}, {})
+    figures = figures_of(run_post("multitone", stimulus_path, dict(os.environ, SIGNOFF_DIR=str(tmp_path))))
+    assert figures["reset_residue_pct"] == pytest.approx(0.1, abs=1e-4)
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "short"])
+def test_post_fails_without_the_path_outputs(tmp_path, case):
+    record, stimulus_path = write_stimulus(tmp_path, "multitone")
+    write_output(tmp_path / "output.txt", record, np.zeros(128), {})
+    paths = tmp_path / "paths.txt"
+    if case == "missing":
+        paths.unlink()
+    elif case == "garbled":
+        paths.write_text((CASES / "output_columns.txt").read_text())
+    else:
+        paths.write_text("\n".join(paths.read_text().splitlines()[:300]) + "\n")
+    assert_fails(run_post("multitone", stimulus_path, dict(os.environ, SIGNOFF_DIR=str(tmp_path))))
 
 
 def test_post_offset_tone_known_answer(tmp_path):
