@@ -10,7 +10,7 @@ STIMULUS := build/stimulus
 FIRST_P1 := $(shell sed -n 's/^\.param first_p1=\([0-9.e-]*\).*/\1/p' bench/record.spice)
 PERIODS := 72
 
-.PHONY: all build stimuli multitone thd taps ota_loop startup test clean
+.PHONY: all build stimuli multitone thd taps ota_loop startup test offset-estimate clean
 
 all: multitone
 
@@ -34,6 +34,10 @@ multitone thd taps ota_loop startup: build
 test: build
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	$(PYTHON) -m pytest -q tests
+
+# 3-sigma estimate of the offset tone from the OTA's device mismatch, outside CI
+offset-estimate:
+	$(PYTHON) tools/offset/estimate.py --samples 200 --group-samples 60
 
 clean:
 	rm -rf build
