@@ -25,9 +25,9 @@ XCIS vcmisense VSS cap_cmim w=18u l=18u
 * through an NMOS diode, so that vcmox sits at the gate voltage of an NMOS device of the
 * same current density as the output device, and no drain of a matched pair sees a
 * different voltage from its partner.
-* tail, 1 VBN unit (10 uA), 0.15 V across it at ss_cold
+* tail, 1 VBN unit (10 uA), 0.21 V across it at ss_cold
 XOtail vcmotail VBN VSS VSS sg13_lv_nmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-* pair, gm/ID 25 at 5 uA (VGS 0.35 V) leaves the tail its 0.15 V; 16 um2 for 1 mV offset
+* pair, gm/ID 25 at 5 uA, whose VGS of 0.34 V leaves the tail 0.21 V; 16 um2 for matching
 XOin vcmodin vcmosense vcmotail VSS sg13_lv_nmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 XOfb vcmodfb vcmofb vcmotail VSS sg13_lv_nmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 * PMOS diodes and mirrors, gm/ID 12 at 5 uA, long L for matching and output resistance
@@ -35,20 +35,21 @@ XOpdin vcmodin vcmodin VDDA VDDA sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.6
 XOpmin vcmomir vcmodin VDDA VDDA sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XOpdfb vcmodfb vcmodfb VDDA VDDA sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XOpmfb vcmox vcmodfb VDDA VDDA sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* NMOS diode and mirror, 2.5 uA/um (gm/ID 18), the density of the output device
+* NMOS diode and mirror, 2.5 uA/um (gm/ID 19), the density of the output device
 XOndio vcmomir vcmomir VSS VSS sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XOnmir vcmox vcmomir VSS VSS sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* output sink, 60 uA at 2.5 uA/um; 160 uA in reset moves its gate only 50 mV
+* output sink, 2.5 uA/um at 60 uA like the NMOS diode; the 100 uA more that it sinks in reset
+* at ff_cold moves its gate only about 55 mV
 XOout VCMO vcmox VSS VSS sg13_lv_nmos w=24u l=0.5u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
-* output source, 6 VBP units (60 uA)
+* output source, 6 VBP units (70 uA at the output's drain voltage)
 XOsrc VCMO VBP VDDA VDDA sg13_lv_pmos w=60u l=0.5u ng=6 ad=11.4p as=14.4p pd=62.28u ps=82.88u
-* Miller capacitor, 3.3 pF, for 60 degrees with both OTAs' outputs on VCMO in reset
+* Miller capacitor, 3.3 pF, for 68 degrees or more with both OTAs' outputs on VCMO in reset
 XOcc vcmocz VCMO cap_cmim w=46u l=46u
 * nulling resistor, about 6 kohm against 1/gm = 1 kohm of the output device, puts the
 * Miller zero in the left half plane near the pole of the reset load
 XOrz vcmox vcmocz VSS rppd w=0.5u l=12u
 * loop-break point: the cmref_loop bench injects its test voltage as a current across this
-* resistor; with the gate's 0.1 pF it is a pole near 1 GHz
+* resistor and holds a replica of the same size; with the gate's 0.1 pF it is a pole near 1 GHz
 XOrfb VCMO vcmofb VSS rppd w=0.5u l=4u
 * decoupling
 XOdec VCMO VSS cap_cmim w=31.5u l=31.5u
@@ -61,15 +62,15 @@ XItail vcmitail VBP VDDA VDDA sg13_lv_pmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.68
 * pair, gm/ID 22 at 5 uA (VSG 0.48 V); bulk on the tail
 XIin vcmix vcmisense vcmitail vcmitail sg13_lv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 XIfb vcmidfb vcmifb vcmitail vcmitail sg13_lv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-* NMOS diode and mirror, 2.5 uA/um (gm/ID 18), the density of the output device
+* NMOS diode and mirror, 2.5 uA/um (gm/ID 19), the density of the output device
 XIndio vcmidfb vcmidfb VSS VSS sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XInmir vcmix vcmidfb VSS VSS sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* output sink, 50 uA at 2.5 uA/um
+* output sink, 2.5 uA/um at 50 uA like the NMOS diode
 XIout VCMI vcmix VSS VSS sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
-* output source, 5 VBP units (50 uA)
+* output source, 5 VBP units (60 uA at the output's drain voltage)
 XIsrc VCMI VBP VDDA VDDA sg13_lv_pmos w=50u l=0.5u ng=5 ad=11p as=11p pd=62.2u ps=62.2u
-* Miller capacitor, 2.5 pF, for 60 degrees with all eight banks and four summing nodes on
-* VCMI in reset (about 14 pF)
+* Miller capacitor, 2.5 pF, for 74 degrees or more with all eight banks and four summing
+* nodes on VCMI in reset (about 14 pF)
 XIcc vcmicz VCMI cap_cmim w=40u l=40u
 * nulling resistor, about 6 kohm, as on VCMO
 XIrz vcmix vcmicz VSS rppd w=0.5u l=12u

@@ -26,4 +26,13 @@ Each attempt was one startup run at ff_cold in a scratch copy, on the schematic.
 | 1 | refresh transmission gates 2/2 um instead of 2/4 um, so that the channel charges of the NMOS and PMOS cancel better | 0.569 V | 0.600 V | 50.0 mV |
 | 2 | VCMO resistors halved to 2 x 100 kohm | 0.565 V | 0.587 V | 36.9 mV |
 
-Neither meets the row, and the second raises the differential load on the DAC to 0.3%, so neither is in the design. The row stays open in `signoff/pending` with its best figure (36.9 mV from attempt 2, 48.2 mV as built). The next attempts are dummy switches on the refresh capacitors and a CMFB whose reference and sense sides see equal switch charge.
+Neither meets the row, and the second raises the differential load on the DAC to 0.3%, so neither is in the design.
+
+Attempt 3 is the design now. VCMO and VCMI are driven by unity-gain buffers of their resistive senses, so the refresh switches no longer move VCMO. The startup bench (`signoff sim signoff/nitfir2.toml startup --samples 0`, schematic) read the figures below at ss_cold and ff_cold, and was not run at tt or ss_hot.
+
+| Attempt | Corner | VCMO | VCMI | Output common mode | Error |
+|---|---|---|---|---|---|
+| 3 | ss_cold | 0.549 V | 0.300 V | 0.550 V | 0.4 mV |
+| 3 | ff_cold | 0.549 V | 0.299 V | 0.574 V | 24.0 mV |
+
+The first offset is gone at both corners. The second, the output common mode sitting above VCMO by the switch charge on the sense capacitors and `cmc`, is still 25 mV at ff_cold, so the row is still missed there, now at 24.0 mV as built. The next attempts are dummy switches on the refresh capacitors and a CMFB whose reference and sense sides see equal switch charge.
