@@ -6,9 +6,9 @@ In reset, with the circuit at rest, the VCMO buffer holds VCMO within 1.6 mV of 
 
 ## Cause
 
-Both buffers take their currents from VBP and VBN, and at ss_cold the bias cell's VBN stays near 30 mV until about 200 ns, 100 ns after IREF has reached 10 uA, and reaches its final 0.376 V only at about 410 ns. Until then the VCMO buffer's tail carries almost nothing and the buffer drives nothing.
+Both buffers take their currents from VBP and VBN, and at ss_cold the bias cell's VBN stays near 30 mV until about 200 ns, 100 ns after IREF has reached 10 uA, and comes within 6 mV of its final 0.376 V only at about 410 ns. Until then the VCMO buffer's tail carries almost nothing and the buffer drives nothing.
 
-A scratch transient of the bias cell, cmref and both OTAs held in reset throughout, with the supply ramp of the startup bench, shows a second effect. While VBP is up and VBN is still low, the OTAs' PMOS sources outrun their NMOS sinks, and the OTAs push up to 0.97 mA into VCMO through their reset gates at ss_cold (0.71 mA at ff_cold). The buffer sinks it, but VCMO overshoots to 0.64 V while the buffer's output gate slews up. In the startup bench the reset ends at about 190 ns, before this current peaks, and VCMO does not overshoot.
+A scratch transient of the bias cell, cmref and both OTAs held in reset throughout, with the supply ramp of the startup bench, shows a second effect. While VBP is up and VBN is still low, the OTAs' PMOS sources outrun their NMOS sinks, and the OTAs push up to 0.97 mA into VCMO through their reset gates at ss_cold (0.71 mA at ff_cold). The buffer sinks it, but VCMO overshoots to 0.64 V while the buffer's output gate slews up. In the startup bench the OTAs' reset gates open when RST_N rises at 150 ns, before this current flows, and VCMO does not overshoot.
 
 ## Fix
 
