@@ -138,9 +138,4 @@ Xcmrpp OUTP CMRB VCMO VDDA sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.4p as=7.6p pd=35
 Xcmrnn OUTN CMR VCMO VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.2p as=4.4p pd=17.6u ps=26.4u
 Xcmrnp OUTN CMRB VCMO VDDA sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.4p as=7.6p pd=35.2u ps=44u
 
-* wire loads
-Xwires OUTP OUTN INP INN tail foldp foldn topp topn ncasgp ncasgn pcasgp pcasgn shiftp shiftn
-+ nboostp nboostn nmirp nmirn pshiftp pshiftn pboostp pboostn pmirp pmirn cmc refpc refpo refnc refno
-+ VBP VBPC VBNC VBN VBCM VCMO CK1 CK1B CK2 CK2B CMR CMRB VSS ota_wires
-
 .ends ota
