@@ -5,18 +5,20 @@ SIGNOFF ?= signoff
 CONFIG := signoff/nitfir2.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS := build/stimulus
+LAYOUT := build/layout
+KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 # Start of P1 of DAC period 0, from the record timing of the benches
 FIRST_P1 := $(shell sed -n 's/^\.param first_p1=\([0-9.e-]*\).*/\1/p' bench/record.spice)
 PERIODS := 72
 
-.PHONY: all build stimuli multitone thd taps ota_loop startup test clean
+.PHONY: all build stimuli layout layout-picture multitone thd taps ota_loop startup test clean
 
 all: multitone
 
 include rtl/logic.mk
 
-build: logic stimuli
+build: logic stimuli layout
 
 stimuli: $(STIMULUS)/multitone.spice $(STIMULUS)/thd.spice $(STIMULUS)/taps.spice
 
@@ -25,6 +27,17 @@ $(STIMULUS)/multitone.spice $(STIMULUS)/thd.spice: $(STIMULUS)/%.spice: measure/
 
 $(STIMULUS)/taps.spice: measure/stimulus.py bench/record.spice
 	$(PYTHON) measure/stimulus.py taps $(STIMULUS) --first-p1 $(FIRST_P1) --periods 10
+
+# The drawn OTA, placed from the kit's PCells
+layout: $(LAYOUT)/ota.gds
+
+$(LAYOUT)/ota.gds: layout/ota.py layout/pcells.py
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	$(PYTHON) layout/ota.py $@
+
+# The picture of the layout in doc/, which is committed
+layout-picture: $(LAYOUT)/ota.gds layout/plot.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/plot.py -rd gds=$< -rd out=doc/ota_layout.png -rd width=520
 
 # One bench at the typical corner, with its figures
 multitone thd taps ota_loop startup: build

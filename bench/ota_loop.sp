@@ -125,8 +125,12 @@ clp lp 0 1e-3
 ghold 0 node lp 0 1e-3
 .ends bench_hold
 
-* bias, OTA, references through their source impedances, loop-break probes
-.subckt bench_ota vdda vcmi0 vcmo0 ck1s ck1bs ck2s ck2bs inp inn yp yn vcmi
+* one path: bias, OTA with CMR low and CMRB high, references through their source impedances,
+* loop-break probes, feedback capacitors and the configuration's taps and output load
+* taps is 28 (normal taps), 1 (one-unit tap) or 0 (no tap). reset=1 replaces the holds on the
+* summing nodes with 1 kohm to VCMI for each summing-node switch, opens the multiplexer and
+* shorts the outputs through 3 kohm.
+.subckt bench_path vdda vcmi0 vcmo0 ck1s ck1bs ck2s ck2bs taps=28 reset=0
 iref vdda iref 10u
 vbsup vdda vddb 0
 xbias iref vbp vbpc vbnc vbn vbcm vddb 0 bias
@@ -147,101 +151,40 @@ itn 0 outn dc 0 ac 0
 icm 0 xota.cmc dc 0 ac 0
 ecmc cmcset 0 vol='v(vbcm) + (v(outp) + v(outn)) / 2 - v(vcmo)'
 xhold xota.cmc cmcset bench_hold
-.ends bench_ota
+xcfp inn yp bench_cf
+xcfn inp yn bench_cf
+.if (taps == 28)
+xtapp inn vcmi bench_taps
+xtapn inp vcmi bench_taps
+.elseif (taps == 1)
+xtapp inn vcmi cap_cmim w=4u l=4u
+xtapn inp vcmi cap_cmim w=4u l=4u
+.endif
+.if (reset == 1)
+xmuxp yp bench_muxopen
+xmuxn yn bench_muxopen
+xrep inp vcmi 0 rppd w=1u l=3.6u
+xren inn vcmi 0 rppd w=1u l=3.6u
+xrd yp yn 0 rppd w=1u l=11.3u
+.else
+xmuxp yp bench_mux
+xmuxn yn bench_mux
+xholdp inp vcmi bench_hold
+xholdn inn vcmi bench_hold
+.endif
+.ends bench_path
 
-* normal transfer
-xn1 VDDA vcmi0 vcmo0 ck1h ck1l ck2l ck2h inpn1 innn1 ypn1 ynn1 vcmin1 bench_ota
-xn2 VDDA vcmi0 vcmo0 ck1l ck1h ck2h ck2l inpn2 innn2 ypn2 ynn2 vcmin2 bench_ota
-xcfpn1 innn1 ypn1 bench_cf
-xcfnn1 inpn1 ynn1 bench_cf
-xcfpn2 innn2 ypn2 bench_cf
-xcfnn2 inpn2 ynn2 bench_cf
-xtappn1 innn1 vcmin1 bench_taps
-xtapnn1 inpn1 vcmin1 bench_taps
-xtappn2 innn2 vcmin2 bench_taps
-xtapnn2 inpn2 vcmin2 bench_taps
-xmuxpn1 ypn1 bench_mux
-xmuxnn1 ynn1 bench_mux
-xmuxpn2 ypn2 bench_mux
-xmuxnn2 ynn2 bench_mux
-xholdpn1 inpn1 vcmin1 bench_hold
-xholdnn1 innn1 vcmin1 bench_hold
-xholdpn2 inpn2 vcmin2 bench_hold
-xholdnn2 innn2 vcmin2 bench_hold
-
-* one-unit tap
-xu1 VDDA vcmi0 vcmo0 ck1h ck1l ck2l ck2h inpu1 innu1 ypu1 ynu1 vcmiu1 bench_ota
-xu2 VDDA vcmi0 vcmo0 ck1l ck1h ck2h ck2l inpu2 innu2 ypu2 ynu2 vcmiu2 bench_ota
-xcfpu1 innu1 ypu1 bench_cf
-xcfnu1 inpu1 ynu1 bench_cf
-xcfpu2 innu2 ypu2 bench_cf
-xcfnu2 inpu2 ynu2 bench_cf
-xtappu1 innu1 vcmiu1 cap_cmim w=4u l=4u
-xtapnu1 inpu1 vcmiu1 cap_cmim w=4u l=4u
-xtappu2 innu2 vcmiu2 cap_cmim w=4u l=4u
-xtapnu2 inpu2 vcmiu2 cap_cmim w=4u l=4u
-xmuxpu1 ypu1 bench_mux
-xmuxnu1 ynu1 bench_mux
-xmuxpu2 ypu2 bench_mux
-xmuxnu2 ynu2 bench_mux
-xholdpu1 inpu1 vcmiu1 bench_hold
-xholdnu1 innu1 vcmiu1 bench_hold
-xholdpu2 inpu2 vcmiu2 bench_hold
-xholdnu2 innu2 vcmiu2 bench_hold
-
-* no tap
-xz1 VDDA vcmi0 vcmo0 ck1h ck1l ck2l ck2h inpz1 innz1 ypz1 ynz1 vcmiz1 bench_ota
-xz2 VDDA vcmi0 vcmo0 ck1l ck1h ck2h ck2l inpz2 innz2 ypz2 ynz2 vcmiz2 bench_ota
-xcfpz1 innz1 ypz1 bench_cf
-xcfnz1 inpz1 ynz1 bench_cf
-xcfpz2 innz2 ypz2 bench_cf
-xcfnz2 inpz2 ynz2 bench_cf
-xmuxpz1 ypz1 bench_mux
-xmuxnz1 ynz1 bench_mux
-xmuxpz2 ypz2 bench_mux
-xmuxnz2 ynz2 bench_mux
-xholdpz1 inpz1 vcmiz1 bench_hold
-xholdnz1 innz1 vcmiz1 bench_hold
-xholdpz2 inpz2 vcmiz2 bench_hold
-xholdnz2 innz2 vcmiz2 bench_hold
-
-* reset: 1 kohm stands for each summing-node switch, 3 kohm for the output short
-xr1 VDDA vcmi0 vcmo0 ck1h ck1l ck2l ck2h inpr1 innr1 ypr1 ynr1 vcmir1 bench_ota
-xr2 VDDA vcmi0 vcmo0 ck1l ck1h ck2h ck2l inpr2 innr2 ypr2 ynr2 vcmir2 bench_ota
-xcfpr1 innr1 ypr1 bench_cf
-xcfnr1 inpr1 ynr1 bench_cf
-xcfpr2 innr2 ypr2 bench_cf
-xcfnr2 inpr2 ynr2 bench_cf
-xmuxpr1 ypr1 bench_muxopen
-xmuxnr1 ynr1 bench_muxopen
-xmuxpr2 ypr2 bench_muxopen
-xmuxnr2 ynr2 bench_muxopen
-xrepr1 inpr1 vcmir1 0 rppd w=1u l=3.6u
-xrenr1 innr1 vcmir1 0 rppd w=1u l=3.6u
-xrepr2 inpr2 vcmir2 0 rppd w=1u l=3.6u
-xrenr2 innr2 vcmir2 0 rppd w=1u l=3.6u
-xrdr1 ypr1 ynr1 0 rppd w=1u l=11.3u
-xrdr2 ypr2 ynr2 0 rppd w=1u l=11.3u
-
-* normal transfer with both outputs at 0.30 V and at 0.80 V
-xlo VDDA vcmi0 vlow0 ck1h ck1l ck2l ck2h inplo innlo yplo ynlo vcmilo bench_ota
-xhi VDDA vcmi0 vhigh0 ck1h ck1l ck2l ck2h inphi innhi yphi ynhi vcmihi bench_ota
-xcfplo innlo yplo bench_cf
-xcfnlo inplo ynlo bench_cf
-xcfphi innhi yphi bench_cf
-xcfnhi inphi ynhi bench_cf
-xtapplo innlo vcmilo bench_taps
-xtapnlo inplo vcmilo bench_taps
-xtapphi innhi vcmihi bench_taps
-xtapnhi inphi vcmihi bench_taps
-xmuxplo yplo bench_mux
-xmuxnlo ynlo bench_mux
-xmuxphi yphi bench_mux
-xmuxnhi ynhi bench_mux
-xholdplo inplo vcmilo bench_hold
-xholdnlo innlo vcmilo bench_hold
-xholdphi inphi vcmihi bench_hold
-xholdnhi innhi vcmihi bench_hold
+* configurations: supplies and references, CK1 CK1B CK2 CK2B, taps, reset
+xn1 VDDA vcmi0 vcmo0 ck1h ck1l ck2l ck2h bench_path taps=28
+xn2 VDDA vcmi0 vcmo0 ck1l ck1h ck2h ck2l bench_path taps=28
+xu1 VDDA vcmi0 vcmo0 ck1h ck1l ck2l ck2h bench_path taps=1
+xu2 VDDA vcmi0 vcmo0 ck1l ck1h ck2h ck2l bench_path taps=1
+xz1 VDDA vcmi0 vcmo0 ck1h ck1l ck2l ck2h bench_path taps=0
+xz2 VDDA vcmi0 vcmo0 ck1l ck1h ck2h ck2l bench_path taps=0
+xr1 VDDA vcmi0 vcmo0 ck1h ck1l ck2l ck2h bench_path taps=0 reset=1
+xr2 VDDA vcmi0 vcmo0 ck1l ck1h ck2h ck2l bench_path taps=0 reset=1
+xlo VDDA vcmi0 vlow0 ck1h ck1l ck2l ck2h bench_path taps=28
+xhi VDDA vcmi0 vhigh0 ck1h ck1l ck2l ck2h bench_path taps=28
 
 * check c: differential injection on a known loop, T = g Z(out) / (1 + s R3 C3)
 vtpc outpc ypc dc 0 ac 0
@@ -294,7 +237,7 @@ foreach k n1 u1 z1 r1 n2 u2 z2 r2 lo hi
   end
 end
 foreach k n1 u1 z1 n2 u2 z2 lo hi
-  let d = abs(v(inp$k) - v(vcmi$k))
+  let d = abs(v(x{$k}.inp) - v(x{$k}.vcmi))
   if d > 1e-3
     let const.opbad = const.opbad + 1
     echo ota_loop: copy $k is not at a DC solution at its summing nodes
@@ -329,13 +272,13 @@ alter vtnc acphase = 180
 ac dec 20 1k 10g
 set vplot = "$curplot"
 foreach k n1 u1 z1 n2 u2 z2 lo hi
-  let tv$k = -(v(x{$k}.outp) - v(x{$k}.outn)) / (v(yp$k) - v(yn$k))
-  let a$k = (v(x{$k}.outp) - v(x{$k}.outn)) / (v(inp$k) - v(inn$k))
+  let tv$k = -(v(x{$k}.outp) - v(x{$k}.outn)) / (v(x{$k}.yp) - v(x{$k}.yn))
+  let a$k = (v(x{$k}.outp) - v(x{$k}.outn)) / (v(x{$k}.inp) - v(x{$k}.inn))
 end
 let tvc = -(v(outpc) - v(outnc)) / (v(ypc) - v(ync))
 let ipn1 = i(v.xn1.vtp) - i(v.xn1.vtn)
 let vxn1 = v(xn1.outp) - v(xn1.outn)
-let vin1 = v(inpn1) - v(innn1)
+let vin1 = v(xn1.inp) - v(xn1.inn)
 foreach k n1 u1 z1 n2 u2 z2 lo hi
   alter v.x{$k}.vtp acmag = 0
   alter v.x{$k}.vtn acmag = 0
@@ -389,7 +332,7 @@ let x1 = {$vplot}.vxn1
 let e1 = {$vplot}.vin1
 let i2 = i(v.xn1.vtp) - i(v.xn1.vtn) - 2
 let x2 = v(xn1.outp) - v(xn1.outn)
-let e2 = v(inpn1) - v(innn1)
+let e2 = v(xn1.inp) - v(xn1.inn)
 let gmv = (i1 * x2 - i2 * x1) / (e1 * x2 - e2 * x1)
 let gm = real(gmv[60]) * 1e3
 

@@ -98,7 +98,6 @@ class Mos:
         pcells[name] = (kind, {"w": f"{width * len(gates):.4g}u", "l": f"{length:g}u", "ng": len(gates)})
         cell.add(gdstk.Reference(name, (self.x, self.y)))
         self.width = len(gates) * self.pitch + 0.3
-        self.right = self.x + self.width
         self.reach = reach or {}
         for k, net in enumerate(strips_):
             low = self.y - (extend or {}).get(net, 0)
@@ -313,100 +312,113 @@ def caps():
         square("v3", x, y, VIA)
 
 
+def width(name):
+    return DEVICES[name][1]
+
+
+def fingers(name):
+    return DEVICES[name][3]
+
+
 def draw():
     for name in ("tgp", "cmrp"):
-        assert DEVICES[name][1:3] == DEVICES["tgp"][1:3]
+        assert DEVICES[name][1:3] == DEVICES["tgp"][1:3], "the reset PMOS shares the PCell of the refresh gates"
+    assert DEVICES["tgn"][2] == DEVICES["cmrn"][2] == DEVICES["tgp"][2], "the switch columns need one gate length"
+    assert fingers("cmrn") <= fingers("cmrp") - 2
     same("nbtail", "pshsnk")
     same("tail", "top", "pbtail")
 
+    # CMFB capacitors, with the top plates' and the bottom plates' way down
     caps()
-    spine("cmc", 0, 2.8, 24.8)
-    sides_spine("OUTP", 10.0, 2.8, 84.0)
+    spine("cmc", 0, 2.8, 21.0 + width("ctrl") + 0.8)
     strap("refpc", 9.0, -24.9, -12.66)
     strap("refnc", 9.0, 12.66, 24.9)
     spine("refpc", -24.9, 8.7, 9.3)
     spine("refnc", 24.9, 8.7, 9.3)
 
-    # CMFB switches: transmission gates and the reset switches, in columns shared by both rows
+    # CMFB switches: refresh gates and reset switches, their stripes in columns shared by both rows
     y10, y9 = 14.0, 21.0
-    tg_inner, out_inner = 12.0, 15.1
+    tg_inner, out_inner, pitch = 12.0, 15.1, DEVICES["tgp"][2] + 0.38
+    columns = ["OUTP", "refpo", "VCMO"] + ["OUTP", "VCMO"] * (fingers("cmrp") // 2)
+    reset = ["VCMO", "OUTP"] * (fingers("cmrn") // 2) + ["VCMO"]
+    top10, top9 = y10 + width("tgp"), y9 + max(width("tgn"), width("cmrn"))
     for side in (-1, 1):
         mos(side, "tgp", ["cmc", "refpc", "VBCM"], ["CK2B", "CK1B"], tg_inner, y10, below=["CK1B"],
             reach={"CK2B": 13.8, "CK1B": 14.4})
-        mos(side, "tgp", ["OUTP", "refpo", "VCMO"] + ["OUTP", "VCMO"] * 4, ["CK2B", "CK1B"] + ["CMRB"] * 8,
-            out_inner, y10, below=["CK1B"], reach={"CK2B": 13.8, "CK1B": 14.4, "CMRB": 21.0})
+        mos(side, "tgp", columns, ["CK2B", "CK1B"] + ["CMRB"] * fingers("cmrp"), out_inner, y10, below=["CK1B"],
+            reach={"CK2B": 13.8, "CK1B": 14.4, "CMRB": out_inner + pitch * len(columns) + 0.5})
         mos(side, "tgn", ["cmc", "refpc", "VBCM"], ["CK2", "CK1"], tg_inner, y9, below=["CK1"],
             reach={"CK2": 13.8, "CK1": 14.4})
-        mos(side, "tgn", ["OUTP", "refpo", "VCMO"], ["CK2", "CK1"], out_inner, y9, below=["CK1"],
-            reach={"CK2": 13.8, "CK1": 14.4})
-        mos(side, "cmrn", ["VCMO", "OUTP", "VCMO", "OUTP", "VCMO"], ["CMR"] * 4, out_inner + 4 * 0.51, y9,
-            reach={"CMR": 20.0})
-        well(side * (tg_inner - 0.4), 12.4, side * 21.45, 19.3)
-        tap("VDDA", side * tg_inner, side * (out_inner + 5.4), 12.7, well=True, reach=side * 31.5)
-    Mos("nmos", DEVICES["cmrc"][1], DEVICES["cmrc"][2], ["cmc", "VBCM"], ["CMR"], -0.15, y10, reach={"CMR": -0.6})
-    nets = ["cmc", "refpc", "VBCM"]
-    for k, net in enumerate(nets):
-        sides_spine(net, tg_inner + 0.15 + 0.51 * k, y10, y9 + 2, strips_=True)
-    nets = ["OUTP", "refpo", "VCMO"] + ["OUTP", "VCMO"] * 4
-    for k, net in enumerate(nets):
-        top = y9 + (2 if k < 3 else 4 if k < 9 else -3)
-        sides_spine(net, out_inner + 0.15 + 0.51 * k, y10, top, strips_=True)
-    sides_spine("refpc", 12.66, 8.7, y10)
-    sides_spine("refpo", 15.76, 9.7, y10)
+        mos(side, "tgn", columns[:3], ["CK2", "CK1"], out_inner, y9, below=["CK1"], reach={"CK2": 13.8, "CK1": 14.4})
+        mos(side, "cmrn", reset, ["CMR"] * fingers("cmrn"), out_inner + 4 * pitch, y9,
+            reach={"CMR": out_inner + pitch * (len(reset) + 4) + 0.5})
+        well(side * (tg_inner - 0.4), y10 - 1.6, side * (out_inner + pitch * len(columns) + 0.95), top10 + 1.3)
+        tap("VDDA", side * tg_inner, side * (out_inner + pitch * len(columns)), y10 - 1.3, well=True, reach=side * 31.5)
+    Mos("nmos", width("cmrc"), DEVICES["cmrc"][2], ["cmc", "VBCM"], ["CMR"], -0.15, y10, reach={"CMR": -0.6})
+    for k, net in enumerate(["cmc", "refpc", "VBCM"]):
+        sides_spine(net, tg_inner + 0.15 + pitch * k, y10, y9 + width("tgn"), strips_=True)
+    for k, net in enumerate(columns):
+        top = y9 + width("tgn") if k < 3 else y9 + width("cmrn") if 4 <= k < 4 + len(reset) else top10
+        sides_spine(net, out_inner + 0.15 + pitch * k, y10, top, strips_=True)
+    sides_spine("refpc", tg_inner + 0.15 + pitch, 8.7, y10)
+    sides_spine("refpo", out_inner + 0.15 + pitch, 9.7, y10)
     spine("VBCM", 0.51, y10, 17.2, strips_=True)
-    spine("cmc", 0, y10, y10 + 1, strips_=True)
-    spine("CMR", -0.6, y10 + 1.3, 25.8)
-    for net, x, y in (("CK2B", 13.8, y10 + 4.53), ("CK1B", 14.4, y10 - 0.53), ("CMRB", 21.0, y10 + 4.53),
-                      ("CK2", 13.8, y9 + 2.53), ("CK1", 14.4, y9 - 0.53), ("CMR", 20.0, y9 + 4.53)):
+    spine("cmc", 0, y10, y10 + width("cmrc"), strips_=True)
+    cmr, cmrb = out_inner + pitch * (len(reset) + 4) + 0.5, out_inner + pitch * len(columns) + 0.5
+    spine("CMR", -0.6, y10 + width("cmrc") + 0.3, y9 + width("cmrn") + 0.8)
+    for net, x, y in (("CK2B", 13.8, top10 + 0.53), ("CK1B", 14.4, y10 - 0.53), ("CK2", 13.8, y9 + width("tgn") + 0.53),
+                      ("CK1", 14.4, y9 - 0.53), ("CMR", cmr, y9 + width("cmrn") + 0.53)):
         for side in (-1, 1):
-            spine(net, side * x, y - 0.3, y + 0.9 if net == "CMRB" else y + 0.3)
-    strap("CK1B", y10 - 0.53, -14.4, 14.4)
-    strap("OUTP", 14.6, -19.84, -10.0)
-    strap("OUTN", 14.6, 10.0, 19.84)
-    strap("VCMO", 15.2, -20.35, 20.35)
+            spine(net, side * x, y - 0.3, y + 0.3)
+        strap(net, y, -x, x)
+    for side in (-1, 1):
+        spine("CMRB", side * cmrb, top10 + 0.23, top10 + 1.43)
+    strap("CMRB", top10 + 1.2, -cmrb, cmrb)
+    strap("OUTP", 14.6, -(out_inner + 0.15 + pitch * (len(columns) - 2)), -10.0)
+    strap("OUTN", 14.6, 10.0, out_inner + 0.15 + pitch * (len(columns) - 2))
+    strap("VCMO", 15.2, -(out_inner + 0.15 + pitch * (len(columns) - 1)), out_inner + 0.15 + pitch * (len(columns) - 1))
     strap("cmc", 16.4, -12.15, 12.15)
     strap("VBCM", 17.0, -13.17, 13.17)
-    strap("CK2B", y10 + 4.53, -13.8, 13.8)
-    strap("CMRB", y10 + 5.2, -21.0, 21.0)
-    strap("CK1", y9 - 0.53, -14.4, 14.4)
-    strap("CK2", y9 + 2.53, -13.8, 13.8)
-    strap("CMR", y9 + 4.53, -20.0, 20.0)
 
     # CMFB control devices
-    ctrl = [("foldp", "cmc")] * 6 + [("foldn", "cmc")] * 6
+    ctrl = [("foldp", "cmc")] * (fingers("ctrl") // 2) + [("foldn", "cmc")] * (fingers("ctrl") // 2)
     row(y9, "ctrl", ctrl, "VSS")
     sides_track("foldp", y9 + 0.75, 0.5, 11.6)
     sides_track("foldp", y9 + 1.75, 0.5, 11.6)
     track("VSS", y9 + 1.25, -11.6, 11.6)
-    sides_spine("VSS", 5.0, y9 + 1.0, 26.5)
-    tap("VSS", -29.2, 29.2, 26.2, reach=(-30.6, 30.6))
+    substrate = max(top9, y9 + width("ctrl")) + 1.2
+    sides_spine("VSS", 5.0, y9 + 1.0, substrate + 0.3)
+    tap("VSS", -29.2, 29.2, substrate, reach=(-30.6, 30.6))
 
     # sinks, two rows
-    sink = [("foldp", "VBN")] * 10 + [("foldn", "VBN")] * 10
-    for y in (27.6, 37.4):
+    sink = [("foldp", "VBN")] * (fingers("sink") // 4) + [("foldn", "VBN")] * (fingers("sink") // 4)
+    y8 = substrate + 1.4
+    y7 = y8 + width("sink") + 1.6
+    for y in (y8, y7):
         row(y, "sink", sink, "VSS")
         for y_ in levels(y, (1, 5, 9, 13)):
             track("VSS", y_, -30.9, 30.9)
         for y_ in levels(y, (3, 7, 11, 15)):
             sides_track("foldp", y_, 0.5, 29.0)
-    tap("VSS", -29.2, 29.2, 46.8, reach=(-30.6, 30.6))
+    tap("VSS", -29.2, 29.2, y7 + width("sink") + 1.2, reach=(-30.6, 30.6))
 
     # NMOS cascodes
-    y6 = 48.3
-    ncas = DEVICES["ncas"][3]
+    y6 = y7 + width("sink") + 2.7
     for side in (-1, 1):
-        mos(side, "ncas", ["foldp", "OUTP"] * (ncas // 2) + ["foldp"], ["ncasgp"] * ncas, 0.6, y6)
+        mos(side, "ncas", ["foldp", "OUTP"] * (fingers("ncas") // 2) + ["foldp"], ["ncasgp"] * fingers("ncas"), 0.6, y6)
         mos(side, "ncas", ["VSS", "VSS"], ["dummy"], 18.84, y6)
     sides_track("OUTP", y6 + 0.75, 0.6, 18.54)
     sides_track("foldp", y6 + 1.75, 0.6, 18.54)
     sides_track("VSS", y6 + 2.75, 18.84, 30.9)
-    tap("VSS", -29.2, 29.2, 52.5, reach=(-30.6, 30.6))
+    substrate = y6 + width("ncas") + 1.2
+    tap("VSS", -29.2, 29.2, substrate, reach=(-30.6, 30.6))
 
     # input pair, common centroid over two rows of ABBA
-    yb, ya = 55.0, 66.6
+    yb = substrate + 2.5
+    ya = yb + width("input") + 1.6
     a, b = ("foldn", "INP"), ("foldp", "INN")
     for y, unit in ((yb, [b, a, a, b]), (ya, [a, b, b, a])):
-        rowmos = row(y, "input", unit * (DEVICES["input"][3] // 8), "tail")
+        row(y, "input", unit * (fingers("input") // 8), "tail")
         for y_ in levels(y, (1, 5, 9, 13, 17)):
             track("tail", y_, -8.5, 8.5)
         for y_ in levels(y, (3, 11)):
@@ -414,13 +426,12 @@ def draw():
         for y_ in levels(y, (7, 15)):
             track("foldn", y_, -8.5, 8.5)
     # INP bars on top and INN bars below, joined by spines over the upper and the lower row
-    spine("INP", -5.5, yb + 10.2, ya + 10.8)
+    spine("INP", -5.5, yb + width("input") + 0.2, ya + width("input") + 0.8)
     spine("INN", 5.5, yb - 0.8, ya - 0.2)
-    sides_spine("foldp", 2.0, y9 + 0.5, 73.4)
-    sides_spine("tail", 4.0, 53.6, 105.9)
-    well(-9.3, 53.4, 9.3, 78.5)
-    tap("tail", -8.0, 8.0, 53.7, well=True)
-    tap("tail", -8.0, 8.0, 77.8, well=True)
+    sides_spine("foldp", 2.0, y9 + 0.5, ya + width("nshift") + 0.8)
+    well(-9.3, substrate + 0.9, 9.3, ya + width("input") + 1.9)
+    tap("tail", -8.0, 8.0, substrate + 1.2, well=True)
+    tap("tail", -8.0, 8.0, ya + width("input") + 1.2, well=True)
 
     # NMOS boosters and the PMOS boosters' followers and loads, beside the lower input row
     for side in (-1, 1):
@@ -440,18 +451,19 @@ def draw():
     sides_track("pshiftp", yb + 3.75, 22.55, 24.4)
 
     # PMOS boosters and the NMOS boosters' loads and followers, beside the upper input row
+    top = ya + max(width("nbload"), width("nshsrc"))
     for side in (-1, 1):
         mos(side, "pbpair", ["pcasgp", "pboostp", "pmirp", "pboostp", "pcasgp"], ["pshiftp", "VBPC", "VBPC", "pshiftp"],
             11.4, ya, below=["pshiftp"], reach={"pshiftp": 22.7})
         mos(side, "nbload", ["ncasgp", "VDDA", "nmirp", "VDDA", "ncasgp"], ["nmirp"] * 4, 17.7, ya, reach={"nmirp": 17.2})
         mos(side, "nshsrc", ["VDDA", "shiftp"], ["VBP"], 22.3, ya, reach={"VBP": 22.5})
         mos(side, "nshift", ["shiftp", "VSS"], ["foldp"], 25.9, ya)
-        well(side * 11.1, ya - 1.0, side * 15.6, ya + 9.8)
-        well(side * 17.4, ya - 1.0, side * 23.8, ya + 11.8)
-        well(side * 25.6, ya - 1.0, side * 27.2, ya + 7.8)
-        tap(side_net("pboostp", side), side * 11.4, side * 15.22, ya + 9.1, well=True)
-        tap("VDDA", side * 17.7, side * 23.48, ya + 11.1, well=True, reach=side * 31.5)
-        tap(side_net("shiftp", side), side * 25.9, side * 26.83, ya + 7.1, well=True, reach=side * 24.3)
+        well(side * 11.1, ya - 1.0, side * 15.6, ya + width("pbpair") + 1.8)
+        well(side * 17.4, ya - 1.0, side * 23.8, top + 1.8)
+        well(side * 25.6, ya - 1.0, side * 27.2, ya + width("nshift") + 1.8)
+        tap(side_net("pboostp", side), side * 11.4, side * 15.22, ya + width("pbpair") + 1.1, well=True)
+        tap("VDDA", side * 17.7, side * 23.48, top + 1.1, well=True, reach=side * 31.5)
+        tap(side_net("shiftp", side), side * 25.9, side * 26.83, ya + width("nshift") + 1.1, well=True, reach=side * 24.3)
     sides_track("pcasgp", ya + 0.75, 11.4, 16.75)
     sides_track("pmirp", ya + 1.75, 11.4, 17.95)
     sides_track("pboostp", ya + 2.75, 11.4, 15.22)
@@ -461,41 +473,20 @@ def draw():
     sides_track("shiftp", ya + 3.25, 23.2, 26.2)
     sides_track("VSS", ya + 4.25, 26.5, 30.9)
 
-    # booster wiring
-    sides_spine("ncasgp", 16.0, y6 + 3.3, ya + 0.5)
-    sides_spine("pcasgp", 16.6, yb, 85.3)
-    sides_spine("nmirp", 17.2, yb + 2.5, ya + 7.2)
-    sides_spine("pmirp", 17.8, yb + 0.5, ya + 2.0)
-    sides_spine("shiftp", 24.3, yb - 0.8, ya + 7.5)
-    sides_spine("pshiftp", 22.7, yb + 3.5, ya - 0.3)
-    sides_spine("pboostp", 13.0, ya + 2.5, 108.0)
-    sides_spine("VBN", 20.0, 36.0, yb + 8.8)
-    sides_spine("VBP", 22.5, ya + 10.2, 108.7)
-    sides_spine("topp", 25.0, yb + 5.2, 106.0)
-    sides_spine("VBNC", 12.8, yb + 6.3, yb + 6.8)
-    sides_spine("VBPC", 13.6, ya + 8.3, ya + 8.8)
-    sides_spine("foldp", 26.37, ya + 6.3, ya + 6.8)
-    strap("VBNC", yb + 6.53, -12.8, 12.8)
-    strap("VBPC", ya + 8.53, -13.6, 13.6)
-    strap("foldp", ya + 6.53, -26.37, -2.0)
-    strap("foldn", ya + 6.53, 2.0, 26.37)
-
     # PMOS cascodes
-    y3 = 82.0
-    pcas = DEVICES["pcas"][3]
+    y3 = ya + width("input") + 5.4
     for side in (-1, 1):
-        mos(side, "pcas", ["topp", "OUTP"] * (pcas // 2) + ["topp"], ["pcasgp"] * pcas, 0.6, y3)
+        mos(side, "pcas", ["topp", "OUTP"] * (fingers("pcas") // 2) + ["topp"], ["pcasgp"] * fingers("pcas"), 0.6, y3)
         mos(side, "pcas", ["VDDA", "VDDA"], ["dummy"], 17.44, y3)
     sides_track("VDDA", y3 + 0.25, 17.44, 31.65)
     sides_track("topp", y3 + 0.75, 0.6, 25.15)
     sides_track("OUTP", y3 + 1.75, 0.6, 17.14)
-    sides_tap("VDDA", 0.6, 18.3, 80.6, well=True, reach=31.5)
+    sides_tap("VDDA", 0.6, 18.3, y3 - 1.4, well=True, reach=31.5)
 
     # current sources on VBP, two rows
-    y2, y1 = 86.2, 97.9
-    top_d = DEVICES["top"][3] // 4
-    tail_d = DEVICES["tail"][3] // 2
-    pbtail_d = DEVICES["pbtail"][3] // 2
+    y2 = y3 + width("pcas") + 1.7
+    y1 = y2 + width("tail") + 1.7
+    top_d, tail_d, pbtail_d = fingers("top") // 4, fingers("tail") // 2, fingers("pbtail") // 2
     first = [("pboostp", "VBP")] * pbtail_d + [("topp", "VBP")] * top_d + [("tail", "VBP")] * (tail_d - tail_d // 2) \
         + [("topn", "VBP")] * top_d + [("pboostn", "VBP")] * pbtail_d
     second = [("topp", "VBP")] * top_d + [("tail", "VBP")] * (tail_d // 2) + [("topn", "VBP")] * top_d
@@ -508,18 +499,42 @@ def draw():
         for y_ in levels(y, (7, 15)):
             track("tail", y_, -11.0, 11.0)
     sides_track("pboostp", y1 + 9.75, 12.85, 26.6)
-    well(-29.0, 80.3, 29.0, 109.8)
-    tap("VDDA", -28.0, 28.0, 109.0, well=True)
-    sides_spine("VDDA", 31.5, 12.6, 109.3, width=0.6)
-    sides_spine("VSS", 30.6, 22.0, 71.0, width=0.6)
+    well(-29.0, y3 - 1.7, 29.0, y1 + width("tail") + 1.9)
+    tap("VDDA", -28.0, 28.0, y1 + width("tail") + 1.1, well=True)
 
-    for net, x, y, layer in (("INP", -5.5, 72.0, 30), ("INN", 5.5, 60.0, 30), ("OUTP", -10.0, 40.0, 30),
-                             ("OUTN", 10.0, 40.0, 30), ("VCMO", 0.0, 15.2, 50), ("VBP", -22.5, 90.0, 30),
-                             ("VBPC", 0.0, ya + 8.53, 50), ("VBNC", 0.0, yb + 6.53, 50), ("VBN", -20.0, 42.0, 30),
-                             ("VBCM", 5.0, 17.0, 50), ("CK1", 0.0, y9 - 0.53, 50), ("CK1B", 0.0, y10 - 0.53, 50),
-                             ("CK2", 0.0, y9 + 2.53, 50), ("CK2B", 0.0, y10 + 4.53, 50), ("CMR", 5.0, y9 + 4.53, 50),
-                             ("CMRB", 5.0, y10 + 5.2, 50), ("VDDA", -31.5, 60.0, 30), ("VSS", -30.6, 40.0, 30)):
+    # spines between the rows
+    sides_spine("OUTP", 10.0, 2.8, y3 + 2.0)
+    sides_spine("tail", 4.0, substrate + 1.1, y1 + 8.0)
+    sides_spine("ncasgp", 16.0, y6 + width("ncas") + 0.3, ya + 0.5)
+    sides_spine("pcasgp", 16.6, yb, y3 + width("pcas") + 0.8)
+    sides_spine("nmirp", 17.2, yb + 2.5, ya + width("nbload") + 1.2)
+    sides_spine("pmirp", 17.8, yb + 0.5, ya + 2.0)
+    sides_spine("shiftp", 24.3, yb - 0.8, ya + width("nshift") + 1.5)
+    sides_spine("pshiftp", 22.7, yb + 3.5, ya - 0.3)
+    sides_spine("pboostp", 13.0, ya + 2.5, y1 + 10.1)
+    sides_spine("VBN", 20.0, y8 + width("sink") + 0.3, yb + width("nbtail") + 0.8)
+    sides_spine("VBP", 22.5, ya + width("nshsrc") + 0.2, y1 + width("tail") + 0.8)
+    sides_spine("topp", 25.0, yb + 5.2, y1 + 8.1)
+    sides_spine("VBNC", 12.8, yb + width("nbpair") + 0.3, yb + width("nbpair") + 0.8)
+    sides_spine("VBPC", 13.6, ya + width("pbpair") + 0.3, ya + width("pbpair") + 0.8)
+    sides_spine("foldp", 26.37, ya + width("nshift") + 0.3, ya + width("nshift") + 0.8)
+    strap("VBNC", yb + width("nbpair") + 0.53, -12.8, 12.8)
+    strap("VBPC", ya + width("pbpair") + 0.53, -13.6, 13.6)
+    strap("foldp", ya + width("nshift") + 0.53, -26.37, -2.0)
+    strap("foldn", ya + width("nshift") + 0.53, 2.0, 26.37)
+    sides_spine("VDDA", 31.5, y10 - 1.4, y1 + width("tail") + 1.4, width=0.6)
+    sides_spine("VSS", 30.6, y9 + 1.0, ya + 4.4, width=0.6)
+
+    # ports, on Metal3 spines and Metal4 straps
+    for net, x, y, layer in (("INP", -5.5, ya + 5.4, 30), ("INN", 5.5, yb + 5.0, 30), ("OUTP", -10.0, y8 + 2.4, 30),
+                             ("OUTN", 10.0, y8 + 2.4, 30), ("VCMO", 0.0, 15.2, 50), ("VBP", -22.5, y2 + 3.8, 30),
+                             ("VBPC", 0.0, ya + width("pbpair") + 0.53, 50), ("VBNC", 0.0, yb + width("nbpair") + 0.53, 50),
+                             ("VBN", -20.0, y7 + 4.6, 30), ("VBCM", 5.0, 17.0, 50), ("CK1", 0.0, y9 - 0.53, 50),
+                             ("CK1B", 0.0, y10 - 0.53, 50), ("CK2", 0.0, y9 + width("tgn") + 0.53, 50),
+                             ("CK2B", 0.0, top10 + 0.53, 50), ("CMR", 5.0, y9 + width("cmrn") + 0.53, 50),
+                             ("CMRB", 5.0, top10 + 1.2, 50), ("VDDA", -31.5, yb + 5.0, 30), ("VSS", -30.6, y8 + 2.4, 30)):
         cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=layer, texttype=25))
+    assert sorted(label.text for label in cell.labels) == sorted(PORTS)
 
 
 if __name__ == "__main__":
