@@ -35,6 +35,13 @@ $(LAYOUT)/ota.gds: layout/ota.py layout/pcells.py
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	$(PYTHON) layout/ota.py $@
 
+# Magic's extraction of the OTA with its parallel fingers merged, which every bench simulates
+layout: $(LAYOUT)/ota_extracted.spice
+
+$(LAYOUT)/ota_extracted.spice: $(LAYOUT)/ota.gds layout/merge_fingers.py layout/magic.toml spice/ota.spice
+	$(SIGNOFF) extract layout/magic.toml ota
+	$(PYTHON) layout/merge_fingers.py build/extracted/ota.spice $@
+
 # The picture of the layout in doc/, which is committed
 layout-picture: $(LAYOUT)/ota.gds layout/plot.py
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/plot.py -rd gds=$< -rd out=doc/ota_layout.png -rd width=520
