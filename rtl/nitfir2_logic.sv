@@ -52,7 +52,7 @@ module nitfir2_logic (
     wire [3:0]  bank_a_n, bank_b_n;
     wire [15:0] tr_a_n, tr_b_n;
     wire        re_a_n, rd_a_n, rdb_a_n, re_b_n, rd_b_n, rdb_b_n;
-    wire        ck1_n, ck1b_n, ck2_n, ck2b_n;
+    wire        ck1_n, ck1b_n, ck2_n, ck2b_n, cmr_n, cmrb_n;
 
     // reset synchroniser
     sg13g2_dfrbpq_1 u_reset_meta (.Q(reset_meta_n), .CLK(CLK54), .D(1'b1), .RESET_B(RST_N));
@@ -93,15 +93,15 @@ module nitfir2_logic (
     sg13g2_nand2_2 u_p2_early_transfer (.Y(p2_early_transfer_n), .A(h_n),    .B(hd2_n4));
     sg13g2_nand2_2 u_p2_delayed        (.Y(p2_delayed_n),        .A(hd1_n),  .B(hd3_n));
 
-    // CMFB reset state of both OTAs, held while RST_N is low
-    sg13g2_inv_2 u_cmr  (.Y(CMR),  .A(RST_N));
-    sg13g2_inv_4 u_cmrb (.Y(CMRB), .A(CMR));
-
     // common-mode feedback clocks of both OTAs
     sg13g2_inv_2 u_ck1  (.Y(CK1),  .A(ck1_n));
     sg13g2_inv_2 u_ck1b (.Y(CK1B), .A(ck1b_n));
     sg13g2_inv_2 u_ck2  (.Y(CK2),  .A(ck2_n));
     sg13g2_inv_2 u_ck2b (.Y(CK2B), .A(ck2b_n));
+
+    // CMFB reset state of both OTAs, from RST_N low until the paths run
+    sg13g2_inv_2 u_cmr  (.Y(CMR),  .A(cmr_n));
+    sg13g2_inv_4 u_cmrb (.Y(CMRB), .A(cmrb_n));
 
     nitfir2_sequencer u_sequencer (
         .clk(CLK54), .rst_n(reset_sync_n), .h(h), .te(TE), .sel(SEL),
@@ -113,7 +113,8 @@ module nitfir2_logic (
         .tr_a_n(tr_a_n), .tr_b_n(tr_b_n),
         .re_a_n(re_a_n), .rd_a_n(rd_a_n), .rdb_a_n(rdb_a_n),
         .re_b_n(re_b_n), .rd_b_n(rd_b_n), .rdb_b_n(rdb_b_n),
-        .ck1_n(ck1_n), .ck1b_n(ck1b_n), .ck2_n(ck2_n), .ck2b_n(ck2b_n)
+        .ck1_n(ck1_n), .ck1b_n(ck1b_n), .ck2_n(ck2_n), .ck2b_n(ck2b_n),
+        .cmr_n(cmr_n), .cmrb_n(cmrb_n)
     );
 
     // path A samples in P1 and transfers in P2

@@ -34,7 +34,9 @@ module nitfir2_sequencer (
     output logic        ck1_n,
     output logic        ck1b_n,
     output logic        ck2_n,
-    output logic        ck2b_n
+    output logic        ck2b_n,
+    output logic        cmr_n,
+    output logic        cmrb_n
 );
 
     logic [1:0]  count;
@@ -140,5 +142,10 @@ module nitfir2_sequencer (
     assign ck1b_n = ~ck1_n;
     assign ck2_n  = ~(p2_early & run_a);
     assign ck2b_n = ~ck2_n;
+
+    // The CMFB reset state ends with the reset state of the paths, half a period before
+    // CK2 first refreshes the sense capacitors, so the step at its release is corrected at once.
+    assign cmr_n  = ~held;
+    assign cmrb_n = held;
 
 endmodule

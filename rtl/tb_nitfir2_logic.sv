@@ -116,19 +116,22 @@ module tb_nitfir2_logic;
 
     task automatic compare(input int half, input string where);
         logic [WIDTH-1:0] want;
+        logic cmr_want;
         want = expected(half, TE, SEL);
         checks++;
         for (int i = 0; i < WIDTH; i++)
             if (lines[i] === 1'bx || lines[i] === 1'bz)
                 ever_unknown[i] = 1'b1;
-        // the CMFB reset lines follow RST_N itself, not the halves
+        // The CMFB reset lines are on with the reset state and until path A runs, from the
+        // falling edge in P1 of period 0, between the bench's two looks at that half.
         checks++;
         if (CMR === 1'bx || CMR === 1'bz || CMRB === 1'bx || CMRB === 1'bz)
             cmr_unknown = 1'b1;
-        if ({CMR, CMRB} !== {~RST_N, RST_N}) begin
+        cmr_want = half < 0 || (half == 0 && where == "first quarter");
+        if ({CMR, CMRB} !== {cmr_want, ~cmr_want}) begin
             failures++;
             if (failures <= 10)
-                $display("CMR %b CMRB %b with RST_N %b at %0.3f ns", CMR, CMRB, RST_N, $realtime);
+                $display("CMR %b CMRB %b at %0.3f ns, half %0d %s", CMR, CMRB, $realtime, half, where);
         end
         if (lines !== want) begin
             failures++;

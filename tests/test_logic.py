@@ -73,7 +73,8 @@ MUTANTS = {
     "multiplexers_open_in_reset": ("nitfir2_drivers.sv", ".A2(run_n), .B1(hold_early_n));", ".A2(run_n), .B1(1'b1));"),
     "cmfb_clock_low_in_reset": ("nitfir2_sequencer.sv", "assign ck1_n  = ~(p1_early | held);", "assign ck1_n  = ~p1_early;"),
     "output_short_of_b_open_in_p1": ("nitfir2_sequencer.sv", "assign rd_b_n  = ~(p2_delayed | ~run_b);", "assign rd_b_n  = ~p2_delayed;"),
-    "cmfb_reset_held_while_running": ("nitfir2_logic.sv", "sg13g2_inv_2 u_cmr  (.Y(CMR),  .A(RST_N));", "sg13g2_buf_2 u_cmr  (.X(CMR),  .A(RST_N));"),
+    "cmfb_reset_in_every_p2": ("nitfir2_sequencer.sv", "assign cmr_n  = ~held;", "assign cmr_n  = ~(held | p2_early);"),
+    "cmfb_reset_ends_at_release": ("nitfir2_sequencer.sv", "assign cmr_n  = ~held;", "assign cmr_n  = rst_n;"),
 }
 
 
@@ -96,14 +97,14 @@ def subcircuit(text):
 
 
 # Sequencer outputs that rest low in reset: path B's bank selects, the hold terms, and
-# the inverter inputs of the lines that are on in reset (RE, RD, CK1 and CK2B)
+# the inverter inputs of the lines that are on in reset (RE, RD, CK1, CK2B and CMR)
 REST_LOW = {*(f"bank_b_n_{j}" for j in range(4)), "hold_early_n", "hold_delayed_n",
-            "re_a_n", "rd_a_n", "re_b_n", "rd_b_n", "ck1_n", "ck2b_n"}
+            "re_a_n", "rd_a_n", "re_b_n", "rd_b_n", "ck1_n", "ck2b_n", "cmr_n"}
 
 # Lines that the sequencer gates, each through one kit inverter
 GATED = {**{f"tr_{path}_n_{i}": f"TR_{path.upper()}{i}" for path in "ab" for i in range(16)},
          **{f"{line}_{path}_n": f"{line.upper()}_{path.upper()}" for path in "ab" for line in ("re", "rd", "rdb")},
-         **{f"{clock}_n": clock.upper() for clock in ("ck1", "ck1b", "ck2", "ck2b")}}
+         **{f"{clock}_n": clock.upper() for clock in ("ck1", "ck1b", "ck2", "ck2b", "cmr", "cmrb")}}
 
 
 def test_spice_view(built):
@@ -146,7 +147,7 @@ def test_spice_view(built):
 
     # the bridges drive gate inputs inside, never a port of the subcircuit
     driven = low[1].split() + high[1].split()
-    assert len(driven) == 55 and not set(driven) & set(PORTS)
+    assert len(driven) == 57 and not set(driven) & set(PORTS)
     outputs = {words[1] for words in instances}
     assert not set(driven) & outputs
 
@@ -160,7 +161,7 @@ def test_spice_view(built):
     # the wrapper's ports hold as many bits as the bridges, at most 32 each
     wrapper = (built / "nitfir2_sequencer_cosim.sv").read_text()
     widths = [int(high) + 1 for high in re.findall(r"output wire \[(\d+):0\]", wrapper)]
-    assert sum(widths) == 55 and max(widths) <= 32
+    assert sum(widths) == 57 and max(widths) <= 32
     assert re.search(r"input  wire \[10:0\] d_in", wrapper)
 
 
@@ -174,7 +175,7 @@ def sequencer_run(built, tmp_path, steps):
 module probe;
     logic [10:0] d_in = 11'b0;
     wire [31:0] d_out0;
-    wire [22:0] d_out1;
+    wire [24:0] d_out1;
     nitfir2_sequencer_cosim u (.*);
     initial begin
 {stimulus}
@@ -187,7 +188,7 @@ endmodule
                     str(REPOSITORY / "rtl" / "nitfir2_sequencer.sv"), str(built / "nitfir2_sequencer_cosim.sv")])
     assert compiled.returncode == 0, compiled.stderr
     bits = run(["vvp", "-n", str(tmp_path / "probe.vvp")]).stdout.split()[0]
-    assert len(bits) == len(names) == 55 and set(bits) <= {"0", "1"}
+    assert len(bits) == len(names) == 57 and set(bits) <= {"0", "1"}
     return {name.removeprefix("d_inverted_").removeprefix("d_"): int(bit) ^ name.startswith("d_inverted_")
             for name, bit in zip(names, bits)}
 
