@@ -12,7 +12,7 @@ KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 FIRST_P1 := $(shell sed -n 's/^\.param first_p1=\([0-9.e-]*\).*/\1/p' bench/record.spice)
 PERIODS := 72
 
-.PHONY: all build stimuli layout layout-picture multitone thd taps ota_loop startup test offset-estimate clean
+.PHONY: all build stimuli layout layout-picture multitone thd taps ota_loop startup test crossings offset-estimate clean
 
 all: multitone
 
@@ -54,6 +54,22 @@ multitone thd taps ota_loop startup: build
 test: build
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	$(PYTHON) -m pytest -q tests
+
+# Each block's shortest bench at the crossings of the specification's ranges, and the multitone
+# bench with the DAC update 3 and 5 ns after DACCLK at the slow corners, outside CI. Both runs
+# go on where a row misses, and the target fails at the end if either did.
+CROSSINGS := crossings/crossings.toml
+CROSSING_CORNERS := ff_hot_low,ff_hot_low_wcs,ss_cold_bcs,ff_cold_wcs
+
+crossings: build
+	mkdir -p build/crossings
+	status=0; \
+	$(SIGNOFF) sim $(CROSSINGS) ota_loop cmref_loop logic_phases startup taps --at tap=3 \
+	  --corner $(CROSSING_CORNERS) --samples 0 -j 4 --out build/crossings/corners \
+	  > build/crossings/corners.log 2>&1 || status=1; \
+	$(SIGNOFF) sim $(CROSSINGS) multitone multitone_dac_late --corner ss_cold,ss_hot --samples 0 -j 4 \
+	  --out build/crossings/dac > build/crossings/dac.log 2>&1 || status=1; \
+	cat build/crossings/corners/spec/table.md build/crossings/dac/spec/table.md; exit $$status
 
 # 3-sigma estimate of the offset tone from the OTA's device mismatch, outside CI
 offset-estimate:

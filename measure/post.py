@@ -139,9 +139,12 @@ def measure(bench, output, stimulus):
     else:
         figures = spectra.multitone_figures(x_record, y, spectra.design_taps())
         figures["settling_mv"] = spectra.settling_mv(time, differential, instants)
-        common_mode = np.interp(instants[[0, -1]], time, (vectors["v(outp)"] + vectors["v(outn)"]) / 2)
+        # The two paths may sit at slightly different common modes, so the drift compares each
+        # path's first and last samples (path A gives the even ones, path B the odd ones)
+        common_mode = np.interp(instants, time, (vectors["v(outp)"] + vectors["v(outn)"]) / 2)
         figures["record_cm_start_mv"] = 1e3 * (common_mode[0] - COMMON_MODE)
-        figures["record_cm_drift_mv"] = 1e3 * abs(common_mode[-1] - common_mode[0])
+        figures["record_cm_drift_mv"] = 1e3 * max(abs(common_mode[-2] - common_mode[0]),
+                                                  abs(common_mode[-1] - common_mode[1]))
         figures["reset_residue_pct"] = reset_residue_pct(Path(output).with_name("paths.txt"), instants)
 
     return checked_figures(figures)

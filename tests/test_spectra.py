@@ -292,24 +292,26 @@ def write_stimulus(folder, kind, periods=75):
     return record, path
 
 
-def write_output(path, record, y, changes, sample_shift=0, header=True, stop_half=None, drift=0.0):
+def write_output(path, record, y, changes, sample_shift=0, header=True, stop_half=None, drift=0.0, path_b_cm=0.0):
     """Held output that reaches y[n] at its instant, with a known change over the last ns.
-    The common mode rises by drift volts from the first to the last sample of the record."""
+    The common mode rises by drift volts from the first to the last sample of the record, and
+    path B's samples sit path_b_cm volts above path A's."""
     half = record["half_period_s"]
     first_period = post.first_record_period(record["first_p1_s"], half)
     last_half = 2 * (first_period + 64) + 1
     first_instant = record["first_p1_s"] + 2 * (first_period + 1) * half
-    points = [(0.0, 0.0)]
+    points = [(0.0, 0.0, 0.0)]
     for q in range(stop_half or last_half):
         start = record["first_p1_s"] + q * half
-        level = y[(q - 1 - 2 * first_period + sample_shift) % 128]
+        index = (q - 1 - 2 * first_period + sample_shift) % 128
+        level, offset = y[index], path_b_cm * (index % 2)
         change = changes.get(q, 0.2e-3)
-        points += [(start + 2.5e-9, level + change), (start + half - 1e-9, level + change),
-                   (start + half + 1e-9, level - change)]
+        points += [(start + 2.5e-9, level + change, offset), (start + half - 1e-9, level + change, offset),
+                   (start + half + 1e-9, level - change, offset)]
 
     lines = [" time            v(outp)         time            v(outn)        "] if header else []
-    for time, level in points:
-        common_mode = 0.55 + drift * (time - first_instant) / (127 * half)
+    for time, level, offset in points:
+        common_mode = 0.55 + offset + drift * (time - first_instant) / (127 * half)
         lines.append(f" {time:.8e}  {common_mode + level / 2:.8e}  {time:.8e}  {common_mode - level / 2:.8e} ")
     path.write_text("\n".join(lines) + "\n")
     write_paths(path.with_name("paths.txt"), record, {}, {})
@@ -381,10 +383,18 @@ def test_post_multitone_known_answer(tmp_path, header):
 
 @pytest.mark.parametrize("drift", [3e-3, -6e-3])
 def test_post_common_mode_drift_of_either_sign(tmp_path, drift):
+    # each path's first and last samples lie 126 of the record's 127 half periods apart
     figures = figures_of(multitone_run(tmp_path, drift=drift))
-    assert figures["record_cm_drift_mv"] == pytest.approx(abs(drift) * 1e3, abs=0.01)
+    assert figures["record_cm_drift_mv"] == pytest.approx(abs(drift) * 1e3 * 126 / 127, abs=0.01)
     assert figures["record_cm_start_mv"] == pytest.approx(0.0, abs=0.01)
     assert figures["function_error_db"] == pytest.approx(-60.0, abs=0.01)
+
+
+@pytest.mark.parametrize("path_b_cm", [4e-3, -4e-3])
+def test_post_common_mode_of_the_paths_is_no_drift(tmp_path, path_b_cm):
+    figures = figures_of(multitone_run(tmp_path, path_b_cm=path_b_cm, drift=1e-3))
+    assert figures["record_cm_drift_mv"] == pytest.approx(1e3 * 126 / 127 * 1e-3, abs=0.01)
+    assert figures["record_cm_start_mv"] == pytest.approx(0.0, abs=0.01)
 
 
 # worst residue of path A or of path B, in both orders, with a larger one before the record
