@@ -1,6 +1,6 @@
 * nitfir2 multitone: passband, image rejection and function error at 128 output samples
 .include ../spice/nitfir2.spice
-.include $ROOT/build/logic/nitfir2_logic.spice
+.include $ROOT/build/logic/nitfir2_logic_lean.spice
 .include $ROOT/build/stimulus/multitone.spice
 .include source.spice
 .include record.spice

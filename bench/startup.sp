@@ -1,6 +1,6 @@
 * nitfir2 start-up: supplies, DAC common mode and IREF ramp up together with the clock running
 .include ../spice/nitfir2.spice
-.include $ROOT/build/logic/nitfir2_logic.spice
+.include $ROOT/build/logic/nitfir2_logic_lean.spice
 
 * supplies and DAC common mode ramp in 100 ns from zero
 VDDA vdda 0 PWL(0 0 100n {vdd})

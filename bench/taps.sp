@@ -1,6 +1,6 @@
 * nitfir2 tap self-test: TE high, SEL = tap, differential DC steps of both signs
 .include ../spice/nitfir2.spice
-.include $ROOT/build/logic/nitfir2_logic.spice
+.include $ROOT/build/logic/nitfir2_logic_lean.spice
 .include $ROOT/build/stimulus/taps.spice
 .include source.spice
 .include record.spice

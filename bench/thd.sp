@@ -1,6 +1,6 @@
 * nitfir2 THD at 2.11 MHz and 0.8 Vpp differential output, and supply power
 .include ../spice/nitfir2.spice
-.include $ROOT/build/logic/nitfir2_logic.spice
+.include $ROOT/build/logic/nitfir2_logic_lean.spice
 .include $ROOT/build/stimulus/thd.spice
 .include source.spice
 .include record.spice

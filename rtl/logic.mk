@@ -20,10 +20,11 @@ $(LOGIC_DIR)/nitfir2_logic.json: $(LOGIC_RTL) rtl/logic.mk
 
 # The wrapper and the bridges come from one port list, so both are written
 # together, with the rest levels of the sequencer's outputs from a run of its RTL
-$(LOGIC_DIR)/nitfir2_logic.spice $(LOGIC_DIR)/nitfir2_sequencer_cosim.sv &: $(LOGIC_DIR)/nitfir2_logic.json rtl/nitfir2_sequencer.sv tools/logic_netlist.py
+$(LOGIC_DIR)/nitfir2_logic.spice $(LOGIC_DIR)/nitfir2_logic_lean.spice $(LOGIC_DIR)/nitfir2_sequencer_cosim.sv &: $(LOGIC_DIR)/nitfir2_logic.json rtl/nitfir2_sequencer.sv tools/logic_netlist.py
 	python3 tools/logic_netlist.py --json $< --cells $(LOGIC_CELLS) \
 	  --vvp $(abspath $(LOGIC_DIR)/nitfir2_sequencer.vvp) --rtl rtl/nitfir2_sequencer.sv \
-	  --spice $(LOGIC_DIR)/nitfir2_logic.spice --wrapper $(LOGIC_DIR)/nitfir2_sequencer_cosim.sv
+	  --spice $(LOGIC_DIR)/nitfir2_logic.spice --lean $(LOGIC_DIR)/nitfir2_logic_lean.spice \
+	  --wrapper $(LOGIC_DIR)/nitfir2_sequencer_cosim.sv
 
 $(LOGIC_DIR)/nitfir2_sequencer.vvp: rtl/nitfir2_sequencer.sv $(LOGIC_DIR)/nitfir2_sequencer_cosim.sv
 	iverilog -g2012 -Wall -s nitfir2_sequencer_cosim -o $@ $^

@@ -165,6 +165,35 @@ def test_spice_view(built):
     assert re.search(r"input  wire \[10:0\] d_in", wrapper)
 
 
+def test_lean_view(built):
+    """The lean view drives each gated line from its bridge, with the inverter's sense, and
+    runs the reset synchroniser as XSPICE flops; everything else is the full view's."""
+    full = subcircuit((built / "nitfir2_logic.spice").read_text())
+    lean = subcircuit((built / "nitfir2_logic_lean.spice").read_text())
+    assert [line for line in lean if line.lower().startswith(".subckt")] == [" ".join([".subckt", "nitfir2_logic", *PORTS])]
+
+    instances = {words[0]: words for words in (line.split() for line in full) if words and words[0].startswith("X")}
+    kept = {words[0]: words for words in (line.split() for line in lean) if words and words[0].startswith("X")}
+    dropped = set(instances) - set(kept)
+    assert set(kept) <= set(instances) and all(kept[name] == instances[name] for name in kept)
+    assert {instances[name][1] for name in dropped if instances[name][-1].startswith("sg13g2_inv_")} == set(GATED.values())
+    assert {name for name in dropped if instances[name][-1] == "sg13g2_dfrbpq_1"} == {"Xu_reset_meta", "Xu_reset_sync"}
+    assert len(dropped) == len(GATED) + 2
+
+    # a line whose inverter input rested low now rests high, from the inverting bridge, and the other way round
+    vectors = {words[0]: re.findall(r"\[([^\]]*)\]", line) for line in lean if (words := line.split()) and words[0].startswith("A")}
+    low, high = vectors["Asequencer_rest_low"][1].split(), vectors["Asequencer_rest_high"][1].split()
+    for node, line in GATED.items():
+        assert (line in high) == (node in REST_LOW), (node, line)
+        assert node not in low + high
+    assert vectors["Areset_out"][1].split() == ["reset_sync_n"]
+    assert re.search(r"(?m)^Areset_sync flop_meta_n flop_clock null flop_clear flop_sync_n null nitfir2_reset_flop$", "\n".join(lean))
+    # the flops' digital nodes are their own, apart from the ones that the sequencer's bridges drive
+    sequencer_nodes = {node for name, vector in vectors.items() if name.startswith("Asequencer")
+                       for part in vector for node in part.split()}
+    assert not [node for node in sequencer_nodes if node.startswith("flop_")]
+
+
 def sequencer_run(built, tmp_path, steps):
     """Run the d_cosim wrapper on a list of input vectors, one a nanosecond; returns {output node: level} as the bridges deliver it."""
     spice = subcircuit((built / "nitfir2_logic.spice").read_text())

@@ -28,6 +28,10 @@ PORT_BITS = 32
 # had at transistor level, about 150 ps at tt. The phases are sensed with little
 # delay, and the bridges' edges are a gate's.
 COSIM_DELAY = "150p"
+
+# The reset synchroniser's kit flops, which the lean view replaces, and their delay there
+SYNCHRONISER = ("u_reset_meta", "u_reset_sync")
+RESET_FLOP_DELAY = "200p"
 BRIDGE_SENSE = "10p"
 BRIDGE_EDGE = "60p"
 
@@ -204,6 +208,7 @@ def main():
     parser.add_argument("--vvp", required=True, help="absolute path of the compiled sequencer")
     parser.add_argument("--rtl", required=True, help="the sequencer's RTL, run in reset for its rest levels")
     parser.add_argument("--spice", required=True)
+    parser.add_argument("--lean", required=True, help="the lighter view that the whole-circuit decks run")
     parser.add_argument("--wrapper", required=True)
     args = parser.parse_args()
 
@@ -214,7 +219,7 @@ def main():
     pins, devices = kit_cells(args.cells)
     names = bit_names(module)
 
-    instances, count, sequencers = [], 0, []
+    instances, count, sequencers, kinds = [], 0, [], {}
     for name, cell in module["cells"].items():
         kind = cell["type"]
         if kind == SEQUENCER:
@@ -233,6 +238,7 @@ def main():
             else:
                 raise SystemExit(f"pin {pin} of {name} ({kind}) is not connected")
         instances.append(f"X{spice_name(name)} {' '.join(nodes)} {kind}")
+        kinds[instances[-1]] = (name, kind)
         count += devices[kind]
     if len(sequencers) != 1:
         raise SystemExit(f"expected one {SEQUENCER}, found {len(sequencers)}")
@@ -251,14 +257,67 @@ def main():
     high_analog = [node for node, rest in zip(analog_out, high) if rest]
 
     ports = subckt_ports(module)
-    text = [
+    bridges = {"low": (low_digital, low_analog), "high": (high_digital, high_analog)}
+    full = view(ports, args.vvp, analog_in, digital_in, digital_out, bridges, instances, [],
+                f"{count} MOS in {len(instances)} kit cells; the sequencer runs in d_cosim (Icarus)")
+    Path(args.spice).write_text(full)
+
+    # The lean view drops the inverter after each bridge and drives the line from the bridge,
+    # and runs the reset synchroniser as XSPICE flops
+    drivers = {line.split()[2]: line.split()[1] for line in instances
+               if kinds[line][1].startswith("sg13g2_inv_") and line.split()[2] in analog_out and line.split()[1] in ports}
+    lean_bridges = {"low": ([], []), "high": ([], [])}
+    for rest, (digital, analog) in bridges.items():
+        for digital_node, analog_node in zip(digital, analog):
+            if analog_node in drivers:
+                other = "high" if rest == "low" else "low"
+                lean_bridges[other][0].append(digital_node)
+                lean_bridges[other][1].append(drivers[analog_node])
+            else:
+                lean_bridges[rest][0].append(digital_node)
+                lean_bridges[rest][1].append(analog_node)
+    synchroniser = [line for line in instances if kinds[line][0] in SYNCHRONISER]
+    if len(synchroniser) != len(SYNCHRONISER) or not all(kinds[line][1] == "sg13g2_dfrbpq_1" for line in synchroniser):
+        raise SystemExit(f"the reset synchroniser is not the two sg13g2_dfrbpq_1 {', '.join(SYNCHRONISER)}")
+    kept = [line for line in instances if kinds[line][0] not in SYNCHRONISER and line.split()[2] not in drivers]
+    lean_count = sum(devices[kinds[line][1]] for line in kept)
+    lean = view(ports, args.vvp, analog_in, digital_in, digital_out, lean_bridges, kept, reset_flops(),
+                f"{lean_count} MOS in {len(kept)} kit cells, the lean view: the sequencer drives its "
+                f"{len(drivers)} lines and the reset synchroniser runs in XSPICE")
+    Path(args.lean).write_text(lean)
+    Path(args.wrapper).write_text(wrapper(inputs, outputs, high, "rtl/nitfir2_sequencer.sv"))
+    print(f"{args.spice}: {count} MOS in {len(instances)} kit cells, {len(inputs)} bits into d_cosim, {len(outputs)} out")
+    print(f"{args.lean}: {lean_count} MOS in {len(kept)} kit cells")
+
+
+def reset_flops():
+    """The two-flop reset synchroniser as XSPICE flops: RST_N low clears both, and the second
+    releases reset_sync_n on the second rising edge of CLK54 after RST_N rises. Their digital
+    nodes must not be named d_ and a sensed node, which the sequencer's bridges already drive."""
+    return [
+        "* reset synchroniser",
+        f".model nitfir2_reset_flop d_dff clk_delay={RESET_FLOP_DELAY} reset_delay={RESET_FLOP_DELAY} ic=0",
+        ".model nitfir2_reset_invert d_inverter rise_delay=1p fall_delay=1p",
+        ".model nitfir2_reset_one d_pullup",
+        "Areset_in [ CLK54 RST_N ] [ flop_clock flop_reset_pin ] nitfir2_sense",
+        "Areset_clear flop_reset_pin flop_clear nitfir2_reset_invert",
+        "Areset_one flop_one nitfir2_reset_one",
+        "Areset_meta flop_one flop_clock null flop_clear flop_meta_n null nitfir2_reset_flop",
+        "Areset_sync flop_meta_n flop_clock null flop_clear flop_sync_n null nitfir2_reset_flop",
+        "Areset_out [ flop_sync_n ] [ reset_sync_n ] nitfir2_drive",
+    ]
+
+
+def view(ports, vvp, analog_in, digital_in, digital_out, bridges, instances, extra, summary):
+    (low_digital, low_analog), (high_digital, high_analog) = bridges["low"], bridges["high"]
+    return "\n".join([
         "* Generated by tools/logic_netlist.py from the RTL in rtl/ through Yosys; do not edit",
-        f"* {count} MOS in {len(instances)} kit cells; the sequencer runs in d_cosim (Icarus)",
+        f"* {summary}",
         "",
         *wrap([".subckt", TOP, *ports, SUPPLY, GROUND]),
         "",
         "* sequencer in Icarus, registers on the falling edge of CLK54",
-        f'.model nitfir2_sequencer_cosim d_cosim simulation="ivlng" sim_args=["{args.vvp}"] delay={COSIM_DELAY}',
+        f'.model nitfir2_sequencer_cosim d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={COSIM_DELAY}',
         f".model nitfir2_sense adc_bridge in_low={{vddd/2}} in_high={{vddd/2}} rise_delay={BRIDGE_SENSE} fall_delay={BRIDGE_SENSE}",
         f".model nitfir2_drive dac_bridge out_low=0 out_high={{vddd}} out_undef={{vddd/2}} t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE}",
         f".model nitfir2_drive_inverted dac_bridge out_low={{vddd}} out_high=0 out_undef={{vddd/2}} t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE}",
@@ -267,14 +326,13 @@ def main():
         *wrap(["Asequencer_rest_low", "[", *low_digital, "]", "[", *low_analog, "]", "nitfir2_drive"]),
         *wrap(["Asequencer_rest_high", "[", *high_digital, "]", "[", *high_analog, "]", "nitfir2_drive_inverted"]),
         "",
+        *extra,
+        "",
         "* kit cells",
         *instances,
         f".ends {TOP}",
         "",
-    ]
-    Path(args.spice).write_text("\n".join(text))
-    Path(args.wrapper).write_text(wrapper(inputs, outputs, high, "rtl/nitfir2_sequencer.sv"))
-    print(f"{args.spice}: {count} MOS in {len(instances)} kit cells, {len(inputs)} bits into d_cosim, {len(outputs)} out")
+    ])
 
 
 if __name__ == "__main__":
