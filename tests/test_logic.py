@@ -260,7 +260,7 @@ def test_wrapper_order(built, tmp_path):
 
 def test_netlister_refuses_bad_input(built, tmp_path):
     script = [str(REPOSITORY / "tools" / "logic_netlist.py"), "--cells", str(KIT / "spice" / "sg13g2_stdcell.spice"),
-              "--spice", str(tmp_path / "x.spice"), "--wrapper", str(tmp_path / "x.sv")]
+              "--spice", str(tmp_path / "x.spice"), "--lean", str(tmp_path / "x_lean.spice"), "--wrapper", str(tmp_path / "x.sv")]
     rtl = str(REPOSITORY / "rtl" / "nitfir2_sequencer.sv")
     relative = run(["python3", *script, "--json", str(built / "nitfir2_logic.json"), "--vvp", "build/logic/x.vvp", "--rtl", rtl])
     assert relative.returncode != 0 and "absolute" in relative.stderr
@@ -280,6 +280,13 @@ def test_netlister_refuses_bad_input(built, tmp_path):
     unknown_rest = run(["python3", *script, "--json", str(built / "nitfir2_logic.json"), "--vvp", str(tmp_path / "x.vvp"),
                         "--rtl", str(tmp_path / "loose.sv")])
     assert unknown_rest.returncode != 0 and "bank_b_n rests at xxxx" in unknown_rest.stderr
+
+    # a reset synchroniser whose flops have other names cannot be replaced in the lean view
+    other = (built / "nitfir2_logic.json").read_text().replace('"u_reset_sync"', '"u_reset_late"')
+    assert other != (built / "nitfir2_logic.json").read_text()
+    (tmp_path / "other.json").write_text(other)
+    synchroniser = run(["python3", *script, "--json", str(tmp_path / "other.json"), "--vvp", str(tmp_path / "x.vvp"), "--rtl", rtl])
+    assert synchroniser.returncode != 0 and "reset synchroniser" in synchroniser.stderr
 
 
 
