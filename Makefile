@@ -50,10 +50,20 @@ layout-picture: $(LAYOUT)/ota.gds layout/plot.py
 multitone thd taps ota_loop startup: build
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0
 
-# What CI runs: every configuration signed off, then the project's own tests
+# What CI runs: the project's own tests, then every configuration signed off. The drawn OTA's
+# configuration runs beside the whole filter's on two cores, so that it fills the cores that the
+# last whole-circuit runs leave idle. Each log is printed whole once both have ended.
 test: build
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	$(PYTHON) -m pytest -q tests
+	rm -rf build/ci && mkdir -p build/ci
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cores=$$([ $$config = $(CONFIG) ] && nproc || echo 2); \
+	  { $(SIGNOFF) run $$config -j $$cores > build/ci/$$name.log 2>&1; echo $$? > build/ci/$$name.status; } & \
+	done; wait
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "== signoff run $$config"; cat build/ci/$$name.log; \
+	  [ "$$(cat build/ci/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 # Each block's shortest bench at the crossings of the specification's ranges, and the multitone
 # bench with the DAC update 3 and 5 ns after DACCLK at the slow corners, outside CI. Both runs

@@ -133,3 +133,89 @@ Second review
        ramps the DAC common mode with the supply and measures the output
        common mode against 0.55 V. VCMO has a 150 ns time constant.
      - startup row.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was reviewed as built, with runs at ss_cold, and the
+findings below were fixed in the plan and in the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ss_cold a path in reset keeps 5.7% of its last output at the end
+       of its 16.7 ns reset. The OTA stays active with its outputs shorted
+       and multiplies CF about six times as the 2 um summing-node switches
+       see it, so the reset time constant is about 6.5 ns. This memory is
+       the cause of the passband, function and THD misses at ss_cold.
+     - serious
+     - Summing-node switches of 16 um. A second cause showed after this one:
+       path B reset while CK2 tied its refresh capacitors to its outputs
+       through 35 kohm switches. Path B now takes the CMFB clocks crossed.
+     - multitone prints reset_residue_pct, held to 0.02% by a row of the
+       project's own at every corner, and the passband, function and thd
+       rows at ss_cold.
+   * - C2
+     - The CMFB node has no DC path, so the operating point starts the
+       outputs at 1.0 V. The refresh capacitors of both CMFBs pull VCMO,
+       which had a 100 kohm source, 87 mV high. At ff_cold switch charge
+       leaves the outputs 48 mV high at 1 us.
+     - serious
+     - VCMO and VCMI are driven by unity-gain buffers of their resistive
+       senses. While the paths are held in reset the CMFB is held too: cmc
+       at VBCM and the outputs at VCMO, and the benches drop their .ic.
+     - startup at every corner, cmref_loop (each buffer's phase margin,
+       held to 60 degrees by rows of the project's own), and
+       record_cm_drift_mv in multitone, held to 5 mV.
+   * - C3
+     - The logic phase bench set its own vddd to 1.2 V, which overrides the
+       corner's, so its figures at ss_cold and ff_cold were 1.2 V figures.
+     - serious
+     - No bench defines vdd or vddd. The gap and the CLK54 to path B delay
+       have rows of the project's own at every corner.
+     - logic_phases rows phase_gap (at least 0.25 ns) and
+       path_b_sampling_delay (at most 2 ns).
+   * - C4
+     - A whole-circuit run costs 23 CPU-minutes at tt, so CI takes about
+       80 minutes on 8 cores.
+     - serious
+     - Tolerances were tried and rejected, because they move the reset
+       residue and THD by more than a tenth of their margins. The
+       whole-circuit decks run a lean view of the logic. CI runs the OTA's
+       configuration beside the filter's.
+     - cpu_s of every bench and doc/simulation_cost.md. cpu_budget stays in
+       signoff/pending.
+   * - C5
+     - The worst of eight mismatch samples puts the 27 MHz offset tone at
+       -41.7 dB against -40 dB, and nothing cancels the OTA offset.
+     - minor
+     - An estimate at 3 sigma from the OTA's device mismatch gives -35.7 dB
+       (doc/offset-tone.md). Offset cancellation is not built.
+     - offset_tone_mismatch in eight samples, the estimate, and the
+       offset_cancellation item in signoff/pending.
+   * - C6
+     - The same offsets give the mismatch samples function errors of -28 to
+       -43 dB, which a transmit I channel sees as carrier leakage.
+     - minor
+     - As C5.
+     - The function error printed for each mismatch sample.
+   * - C7
+     - When a multiplexer switch opens, the output steps by 0.4 to 3.6 mV
+       differentially and 35 to 45 mV in common mode for about 2 ns. No
+       figure sees it.
+     - minor
+     - The datasheet and the model carry it (not built yet).
+     - The datasheet waveform and the model.
+   * - C8
+     - The bench DAC was timed from CLK54, not from DACCLK.
+     - minor
+     - The bench DAC takes each sample a fixed delay after the simulated
+       DACCLK rises, 3 ns in the corner runs and 5 ns in a crossing.
+     - The DAC-delay crossing at ss_cold and ss_hot (doc/crossings.md).

@@ -1,26 +1,42 @@
 # Simulation cost
 
-We measured the cost of the whole circuit before writing the long benches, because a PSP MOS costs several microseconds of CPU for every Newton iteration and the circuit has about 830 of them at transistor level.
+A whole-circuit run simulates 2.63 us: 0.25 us of start-up from the operating point and the 128 output samples of the record. The circuit has about 800 PSP devices at transistor level, and a PSP device costs about 10 us of CPU for every Newton iteration, so a run costs about 8 ms an iteration. This note records where that time goes, what we tried to bring a run under the 10 CPU-minutes that the plan budgets, and what the sign-off run costs.
+
+## Where the time goes
+
+In the multitone run at tt (full logic view, extracted OTA, default tolerances) ngspice took 48,770 time points and 175,415 iterations. After the first 0.3 us there are 276 points in every half period of 18.5 ns. Three quarters of them fall in the first 2.5 ns of the half, in four bursts about 0.5 ns apart: the early phases going off, the delayed phases going off, the early phases coming on and the delayed phases coming on. Each burst holds 30 to 36 points. The falling edge of CLK54 in the middle of the half, where the sequencer's registers change the bank selects, adds 25 more. The 14 ns in which the OTAs settle take fewer than 20 points.
+
+The four bursts are the non-overlapping phases themselves, so they cannot be merged without changing the timing of the switches.
+
+## Tolerances
+
+ngspice reduces trtol to 1 whenever XSPICE devices are present (the d_cosim sequencer and its bridges). This is why trtol=20 seemed to do nothing in the first circuit. The control variable xtrtol sets it instead. Each setting below was run on the same circuit at tt with `signoff sim signoff/nitfir2.toml multitone thd --corner tt` in a scratch copy, with the full logic view. A change of tolerances may move no figure at tt by more than a tenth of its margin.
+
+| Setting | multitone CPU | Iterations | THD | Reset residue | Function error | Image rejection |
+|---|---|---|---|---|---|---|
+| reltol=1e-3 (as signed off) | 1416 s | 175,415 | -88.9 dB | 0.0058% | -48.3 dB | 55.8 dB |
+| chgtol=1e-13 | 819 s | 99,674 | -82.2 dB | 0.0134% | -48.1 dB | 55.6 dB |
+| chgtol=1e-12 | 584 s | 68,596 | -82.6 dB | 0.0149% | -47.7 dB | 55.7 dB |
+| xtrtol=7 | 850 s | 93,885 | -92.8 dB | 0.0154% | -48.6 dB | 55.5 dB |
+| xtrtol=3 | 1109 s | 120,765 | -84.0 dB | 0.0123% | -48.3 dB | 55.6 dB |
+
+The passband deviations moved by less than 0.003 dB and the record's common-mode drift by less than 0.3 mV in every case. But each setting moved the reset residue by 0.0065 to 0.0096%, against an allowed 0.0014% (a tenth of its margin to the 0.02% row), and the chgtol settings moved THD by 6.3 to 6.7 dB, against an allowed 3.9 dB. Both figures sit at tens of microvolts, where the looser time step shows as numerical error. So none of these settings is used, and the decks keep reltol=1e-3 with the other tolerances at their defaults. chgtol=1e-12 was the only setting under 10 CPU-minutes.
+
+These CPU figures were taken with five to eight other runs on the machine, and they vary by about 10% with that load.
 
 ## Views
 
-Every analog block runs as transistors with its estimated wire loads. The logic's SPICE view (`build/logic/nitfir2_logic.spice`, 408 MOS in kit cells) keeps the reset synchroniser, the divider flop, the delay line, the phase gates and the drivers of the sampling, bottom-plate, multiplexer and DACCLK lines at transistor level. The bank counters, the test decode, the transfer lines, the summing-node resets, the output shorts and the CMFB clocks are computed in d_cosim (Icarus) from the RTL. Each line that leaves d_cosim drives one kit inverter, which drives the switches. The notes in `doc/failures/` tell how the logic view got there.
+The whole-circuit decks run a lean view of the logic (`build/logic/nitfir2_logic_lean.spice`). It differs from the full view in two places. The 44 lines that the sequencer gates in d_cosim (transfer, summing-node reset, output short, CMFB clocks and CMFB reset) are driven by their bridges directly, without the kit inverter that follows each bridge in the full view. The plan allows this for the controls that no sampling edge depends on. The two flops of the reset synchroniser run as XSPICE flops, because after the release they only load CLK54. The divider flop, the delay line, the phase gates and the drivers of the sampling, bottom-plate, bottom-plate short, multiplexer and DACCLK lines stay at transistor level, so every sampling edge is real at every corner. The lean view has 260 MOS against 412.
 
-## Measured cost
+In the lean view the bridged lines switch 0 to 120 ps earlier than through their inverters at tt (logic_phases on both views). The logic_phases bench keeps the full view, so the gap and delay rows judge the kit cells.
 
-All runs are at tt on the schematic, with `.options reltol=1e-3`, KLU, a 1 ns step limit and one thread, through `signoff sim signoff/nitfir2.toml BENCH --corner tt --samples 0`.
+On a 0.4 us slice of the multitone deck at tt, run side by side, the lean view took 2.4% fewer iterations and 12% less CPU than the full view (209 s against 238 s). Moving gates into d_cosim saves little, because each bridge costs about as much as the inverter that it replaces, and the first circuit found the same.
 
-| Run | Simulated time | Accepted points | Iterations | CPU time |
+## Whole-circuit runs
+
+| Run | View | CPU | Points | Iterations |
 |---|---|---|---|---|
-| 0.3 us slice of the multitone deck | 0.3 us | 3,666 | 13,192 | 104 s |
-| multitone | 2.63 us | 46,291 | 167,468 | 1,370 s |
-| thd | 2.63 us | 47,275 | 170,776 | 1,401 s |
-| startup | 1.02 us | 14,554 | 52,797 | 408 s |
+| multitone at tt | full | 1416 s | 48,770 | 175,415 |
+| thd at tt | full | 1450 s | 49,784 | 178,587 |
 
-The slice ran the multitone deck cut to 0.3 us in a scratch copy. Without KLU it took 125 s, and with the earlier `reltol=1e-4` and Gear integration the logic view alone took about twice as long.
-
-A whole-circuit run costs about 8 ms an iteration, or close to 10 us for each MOS, and takes about 23 CPU-minutes. That is more than twice the 10 CPU-minutes that the plan budgets. Most points fall in the few nanoseconds after each CLK54 edge, where the delay line, the phase gates and some forty drivers switch. Moving the transfer, reset and CMFB lines into d_cosim removed 58 MOS but added bridge edges, so it saved nothing. The budget miss is listed in `signoff/pending`.
-
-## CI
-
-A full `signoff run` holds 16 whole-circuit runs (multitone and thd at four corners, eight mismatch samples), eight tap runs of 0.52 us, four start-up runs, the ota_loop runs and the tap runs again for the planted fault. On this machine's 8 cores the spec check of one full run took 66 minutes, against the 30 minutes that CI aims at. Whole-circuit runs then share the cores with the others, and in that run thd at ff_cold passed signoff's default limit of 30 minutes of wall time and was stopped, so the whole-circuit benches allow 90 minutes a run.
+A whole-circuit run therefore costs more than twice the 10 CPU-minutes budgeted, and cpu_budget stays open in `signoff/pending` after the three recorded attempts above (chgtol=1e-13, chgtol=1e-12 and xtrtol=7).
