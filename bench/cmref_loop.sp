@@ -1,6 +1,6 @@
 cmref_loop: loop gains of the VCMO and VCMI buffers with their switched loads
 
-* Three copies of bias and cmref, each with the loads of one state of the circuit:
+* Five copies of bias and cmref, each with the loads of one state of the circuit:
 *   off     CK1 low, every sampling and summing-node switch open: the decoupling and the
 *           junctions of the open switches only
 *   run     CK1 high, so the refresh capacitors of both CMFBs are on VCMO, and path A in
@@ -8,9 +8,13 @@ cmref_loop: loop gains of the VCMO and VCMI buffers with their switched loads
 *           are on VCMI
 *   reset   RST_N low: both OTAs with their outputs on VCMO and cmc on VBCM, CK1 high,
 *           all eight banks sampling and all four summing nodes on VCMI
-* The real cells make the loads in the reset copy. In off and run the refresh network is
-* built here from the OTA's devices, and the feedback block's outputs sit on a source at
-* 0.55 V, which stands for the OTA outputs and makes CF a plain load on VCMI.
+*   source  reset, with a current drawn from VCMO so that its buffer sources 150 uA
+*   sink    reset, with a current pushed into VCMO so that its buffer sinks 150 uA
+* The last two are the largest reset currents that the VCMO buffer must carry, where one
+* of its output devices is nearly off. The real cells make the loads in the three reset
+* copies. In off and run the refresh network is built here from the OTA's devices, and the
+* feedback block's outputs sit on a source at 0.55 V, which stands for the OTA outputs and
+* makes CF a plain load on VCMI.
 *
 * Loop break: each buffer's feedback runs from its output through a resistor (vcmofb and
 * vcmifb inside cmref) to the gate of its feedback device. A floating current i across that
@@ -114,6 +118,36 @@ xrstmux outap outan outbp outbn outp outn VDDA vlow vlow VDDA VDDA 0 mux
 xrstlp outp 0 cap_cmim w=25.8u l=25.8u
 xrstln outn 0 cap_cmim w=25.8u l=25.8u
 
+* reset, with the buffer's source current set in the control section
+xsrc VDDA vbpsrc vbpcsrc vbncsrc vbnsrc vbcmsrc inpsrc innsrc vcmosrc vcmisrc bench_ref
+xsrcota sumansrc sumapsrc outapsrc outansrc vcmosrc vbpsrc vbpcsrc vbncsrc vbnsrc vbcmsrc VDDA vlow vlow VDDA
++ VDDA vlow VDDA 0 ota
+xsrcotb sumbnsrc sumbpsrc outbpsrc outbnsrc vcmosrc vbpsrc vbpcsrc vbncsrc vbnsrc vbcmsrc VDDA vlow vlow VDDA
++ VDDA vlow VDDA 0 ota
+xsrcpa inpsrc innsrc vcmisrc sumapsrc sumansrc outapsrc outansrc VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
++ vlow vlow vlow vlow VDDA VDDA vlow VDDA bench_path
+xsrcpb inpsrc innsrc vcmisrc sumbpsrc sumbnsrc outbpsrc outbnsrc VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
++ vlow vlow vlow vlow VDDA VDDA vlow VDDA bench_path
+xsrcmux outapsrc outansrc outbpsrc outbnsrc outpsrc outnsrc VDDA vlow vlow VDDA VDDA 0 mux
+xsrclp outpsrc 0 cap_cmim w=25.8u l=25.8u
+xsrcln outnsrc 0 cap_cmim w=25.8u l=25.8u
+iloadsrc 0 vcmosrc dc 0
+
+* reset, with the buffer's sink current set in the control section
+xsnk VDDA vbpsnk vbpcsnk vbncsnk vbnsnk vbcmsnk inpsnk innsnk vcmosnk vcmisnk bench_ref
+xsnkota sumansnk sumapsnk outapsnk outansnk vcmosnk vbpsnk vbpcsnk vbncsnk vbnsnk vbcmsnk VDDA vlow vlow VDDA
++ VDDA vlow VDDA 0 ota
+xsnkotb sumbnsnk sumbpsnk outbpsnk outbnsnk vcmosnk vbpsnk vbpcsnk vbncsnk vbnsnk vbcmsnk VDDA vlow vlow VDDA
++ VDDA vlow VDDA 0 ota
+xsnkpa inpsnk innsnk vcmisnk sumapsnk sumansnk outapsnk outansnk VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
++ vlow vlow vlow vlow VDDA VDDA vlow VDDA bench_path
+xsnkpb inpsnk innsnk vcmisnk sumbpsnk sumbnsnk outbpsnk outbnsnk VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
++ vlow vlow vlow vlow VDDA VDDA vlow VDDA bench_path
+xsnkmux outapsnk outansnk outbpsnk outbnsnk outpsnk outnsnk VDDA vlow vlow VDDA VDDA 0 mux
+xsnklp outpsnk 0 cap_cmim w=25.8u l=25.8u
+xsnkln outnsnk 0 cap_cmim w=25.8u l=25.8u
+iloadsnk 0 vcmosnk dc 0
+
 * replicas of the two loop-break resistors at their DC levels, for their series branch
 xzo zoa zob 0 rppd w=0.5u l=4u
 vzoa zoa 0 dc 0.55 ac 1
@@ -152,9 +186,18 @@ let opbad = 0
 
 op
 
+* the OTAs' own common-mode current in reset, then the loads that make the VCMO buffer
+* source and sink 150 uA in the last two copies
+let iota = -i(v.xrst.vmo)
+let iextsrc = -150e-6 - iota
+let iextsnk = 150e-6 - iota
+alter iloadsrc dc = $&iextsrc
+alter iloadsnk dc = $&iextsnk
+op
+
 * each copy must sit at a DC solution, since a failed operating point silently becomes a
 * transient one: the sense nodes at their resistor ratios and each buffer on its sense
-foreach k off run rst
+foreach k off run rst src snk
   let osense = v(x{$k}.xc.vcmosense)
   let isense = v(x{$k}.xc.vcmisense)
   let incm = (v(inp{$k}) + v(inn{$k})) / 2
@@ -185,11 +228,23 @@ let vcmorerr = (v(vcmorst) - v(xrst.xc.vcmosense)) * 1e3
 let vcmirerr = (v(vcmirst) - v(xrst.xc.vcmisense)) * 1e3
 let vcmosink = -i(v.xrst.vmo) * 1e6
 let vcmisink = -i(v.xrst.vmi) * 1e6
+let vcmoserr = (v(vcmosrc) - v(xsrc.xc.vcmosense)) * 1e3
+let vcmokerr = (v(vcmosnk) - v(xsnk.xc.vcmosense)) * 1e3
+let vcmosrcua = i(v.xsrc.vmo) * 1e6
+let vcmosnkua = -i(v.xsnk.vmo) * 1e6
+
+* output devices of the VCMO buffer, idle and at the two largest reset currents
+foreach k off src snk
+  let iop{$k} = abs(@n.x{$k}.xc.xosrc.nsg13_lv_pmos[ids]) * 1e6
+  let ion{$k} = abs(@n.x{$k}.xc.xoout.nsg13_lv_nmos[ids]) * 1e6
+end
 
 * supply currents of the two buffers from their devices on VDDA, which must add up to the
 * current into the cell's VDDA
 let iosup = abs(@n.xoff.xc.xopdin.nsg13_lv_pmos[ids]) + abs(@n.xoff.xc.xopmin.nsg13_lv_pmos[ids])
 let iosup = iosup + abs(@n.xoff.xc.xopdfb.nsg13_lv_pmos[ids]) + abs(@n.xoff.xc.xopmfb.nsg13_lv_pmos[ids])
+let iosup = iosup + abs(@n.xoff.xc.xorep.nsg13_lv_pmos[ids]) + abs(@n.xoff.xc.xopdh.nsg13_lv_pmos[ids])
+let iosup = iosup + abs(@n.xoff.xc.xopmh.nsg13_lv_pmos[ids]) + abs(@n.xoff.xc.xobsrc.nsg13_lv_pmos[ids])
 let iosup = (iosup + abs(@n.xoff.xc.xosrc.nsg13_lv_pmos[ids])) * 1e6
 let iisup = abs(@n.xoff.xc.xitail.nsg13_lv_pmos[ids]) + abs(@n.xoff.xc.xisrc.nsg13_lv_pmos[ids])
 let iisup = iisup * 1e6
@@ -202,23 +257,22 @@ end
 let pcell = icell * v(VDDA)
 set opplot = "$curplot"
 
-* Tian's method, voltage run and current run for each buffer, all three copies and check k
-* at once
+* Tian's method, voltage run and current run for each buffer, all copies and check k at once
 foreach b o i
-  foreach k off run rst
+  foreach k off run rst src snk
     alter i.x{$k}.iv{$b} acmag = 1
   end
   alter ivk acmag = 1
   ac dec 20 10 1g
   let z = 1 / i(vz{$b}b)
-  foreach k off run rst
+  foreach k off run rst src snk
     let vb = v(x{$k}.xc.vcm{$b}fb)
     let tv{$b}{$k} = -(vb - z) / vb
   end
   let zk = 1 / i(vzkb)
   let tvk = -(v(bk) - zk) / v(bk)
   set vplot = "$curplot"
-  foreach k off run rst
+  foreach k off run rst src snk
     alter i.x{$k}.iv{$b} acmag = 0
     alter i.x{$k}.ii{$b} acmag = 1
   end
@@ -226,7 +280,7 @@ foreach b o i
   alter iik acmag = 1
   ac dec 20 10 1g
   let z = 1 / i(vz{$b}b)
-  foreach k off run rst
+  foreach k off run rst src snk
     let ret = (v(x{$k}.xc.vcm{$b}fb) - v(vcm{$b}{$k})) / z
     let ti = ret / (1 - ret)
     let tv = {$vplot}.tv{$b}{$k}
@@ -254,7 +308,7 @@ foreach b o i
   let pmk = -999
   meas ac ugfk when magk=0 fall=last > /dev/null
   meas ac pmk find phk at=ugfk > /dev/null
-  foreach k off run rst
+  foreach k off run rst src snk
     alter i.x{$k}.ii{$b} acmag = 0
   end
   alter iik acmag = 0
@@ -276,18 +330,18 @@ meas ac pme find phe at=ugfe > /dev/null
 let chk = pmk - pme
 let chkugf = ugfk / ugfe
 
-* worst over the three copies
-foreach k off run rst
+* worst over the copies; VCMI in the source and sink copies is the same as in reset
+foreach k off run rst src snk
   let pmo{$k} = {$ploto}.pmo{$k}
   let ugfo{$k} = {$ploto}.ugfo{$k} / 1e6
   let dco{$k} = {$ploto}.dco{$k}
   let ugfi{$k} = ugfi{$k} / 1e6
 end
-compose pmo values $&pmooff $&pmorun $&pmorst
+compose pmo values $&pmooff $&pmorun $&pmorst $&pmosrc $&pmosnk
 compose pmi values $&pmioff $&pmirun $&pmirst
-compose ugfo values $&ugfooff $&ugforun $&ugforst
+compose ugfo values $&ugfooff $&ugforun $&ugforst $&ugfosrc $&ugfosnk
 compose ugfi values $&ugfioff $&ugfirun $&ugfirst
-compose dco values $&dcooff $&dcorun $&dcorst
+compose dco values $&dcooff $&dcorun $&dcorst $&dcosrc $&dcosnk
 compose dci values $&dcioff $&dcirun $&dcirst
 let pmow = vecmin(pmo)
 let pmiw = vecmin(pmi)
@@ -327,6 +381,16 @@ let vcmorerr = {$opplot}.vcmorerr
 let vcmirerr = {$opplot}.vcmirerr
 let vcmosink = {$opplot}.vcmosink
 let vcmisink = {$opplot}.vcmisink
+let vcmoserr = {$opplot}.vcmoserr
+let vcmokerr = {$opplot}.vcmokerr
+compose vcmoload values $&vcmorerr $&vcmoserr $&vcmokerr
+let vcmoloaderr = vecmax(abs(vcmoload))
+let vcmosrcua = {$opplot}.vcmosrcua
+let vcmosnkua = {$opplot}.vcmosnkua
+foreach k off src snk
+  let iop{$k} = {$opplot}.iop{$k}
+  let ion{$k} = {$opplot}.ion{$k}
+end
 let iosup = {$opplot}.iosup
 let iisup = {$opplot}.iisup
 let icell = {$opplot}.icell
@@ -338,6 +402,8 @@ echo phase_margin_deg = $&pmw
 echo vcmo_pm_off_deg = $&pmooff
 echo vcmo_pm_refresh_deg = $&pmorun
 echo vcmo_pm_reset_deg = $&pmorst
+echo vcmo_pm_source_deg = $&pmosrc
+echo vcmo_pm_sink_deg = $&pmosnk
 echo vcmi_pm_off_deg = $&pmioff
 echo vcmi_pm_sampling_deg = $&pmirun
 echo vcmi_pm_reset_deg = $&pmirst
@@ -346,6 +412,8 @@ echo vcmi_ugf_mhz = $&ugfiw
 echo vcmo_ugf_off_mhz = $&ugfooff
 echo vcmo_ugf_refresh_mhz = $&ugforun
 echo vcmo_ugf_reset_mhz = $&ugforst
+echo vcmo_ugf_source_mhz = $&ugfosrc
+echo vcmo_ugf_sink_mhz = $&ugfosnk
 echo vcmi_ugf_off_mhz = $&ugfioff
 echo vcmi_ugf_sampling_mhz = $&ugfirun
 echo vcmi_ugf_reset_mhz = $&ugfirst
@@ -361,6 +429,17 @@ echo vcmo_reset_error_mv = $&vcmorerr
 echo vcmi_reset_error_mv = $&vcmirerr
 echo vcmo_reset_sink_ua = $&vcmosink
 echo vcmi_reset_sink_ua = $&vcmisink
+echo vcmo_source_ua = $&vcmosrcua
+echo vcmo_source_error_mv = $&vcmoserr
+echo vcmo_sink_ua = $&vcmosnkua
+echo vcmo_sink_error_mv = $&vcmokerr
+echo vcmo_load_error_mv = $&vcmoloaderr
+echo vcmo_idle_pmos_ua = $&iopoff
+echo vcmo_idle_nmos_ua = $&ionoff
+echo vcmo_source_pmos_ua = $&iopsrc
+echo vcmo_source_nmos_ua = $&ionsrc
+echo vcmo_sink_pmos_ua = $&iopsnk
+echo vcmo_sink_nmos_ua = $&ionsnk
 echo check_pm_deg = $&pmk
 echo check_exact_pm_deg = $&pme
 echo check_error_deg = $&chk

@@ -219,3 +219,56 @@ findings below were fixed in the plan and in the circuit.
      - The bench DAC takes each sample a fixed delay after the simulated
        DACCLK rises, 3 ns in the corner runs and 5 ns in a crossing.
      - The DAC-delay crossing at ss_cold and ss_hot (doc/crossings.md).
+
+Review of the buffered references
+---------------------------------
+
+The buffered references and the CMFB reset state changed the architecture, so
+they were reviewed in the same way before the whole circuit was simulated. The
+reviewer had the specification, the plan and the changed cells, and worked
+each case with block benches at the worst corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ff, 125 C and 1.08 V with wcs passives the four OTA outputs, held
+       at VCMO in reset, draw 69 uA out of VCMO. The buffer's source was a
+       fixed PMOS of about 70 uA and its NMOS sink was cut off, so VCMO sat
+       at 0.403 V in reset and was still 8.8 mV off 120 ns after the
+       release. At ff_cold the OTAs push 101 uA into VCMO instead.
+     - serious
+     - The VCMO buffer has a class-AB output stage that sources or sinks
+       150 uA within a few millivolts of its sense. The VBCM replica in the
+       bias cell still leaves the OTAs a common-mode error current of 7 to
+       25 uA in reset, which the first refresh after the release removes.
+       A tighter replica is not built.
+     - cmref_loop copies that source and sink 150 uA in reset, with the
+       rows cmref_vcmo_stability (60 degrees) and cmref_vcmo_load (5 mV)
+       at every corner, and the crossing corners in the crossing record.
+   * - R2
+     - At power-up the bias cell charges about 10 pF a node with 10 to
+       20 uA, so VBN is still far below its level when the startup bench
+       releases RST_N at 150 ns, and VCMO comes within 5 mV only 400 to
+       540 ns after power-up.
+     - minor
+     - None in the circuit yet. The startup row, read at 1 us, is met at
+       every corner with the release at 150 ns. A start-up charging current
+       in the bias cell is not built, and the item bias_power_up stands in
+       the pending list.
+     - startup at every corner.
+   * - R3
+     - In reset the outputs sit up to 46 mV from VCMO across the reset
+       gates, and the CMFB reset state followed the raw RST_N, so the step
+       at the release was not refreshed until CK2 first ran 120 ns later.
+     - minor
+     - The CMFB reset state comes from the sequencer and ends with the
+       paths' own reset, just before CK2 first refreshes.
+     - The logic bench (CMR high through reset and the first quarter of
+       the first half), and record_cm_drift_mv in multitone.
