@@ -36,6 +36,12 @@ Aupdate [dac_update_late] [dac_update] dac_update_drive
 .model dac_hold_switch sw vt=0.5 vh=0.2 ron=200 roff=1e12
 Sholdp dac_next_p dac_held_p dac_update 0 dac_hold_switch
 Sholdn dac_next_n dac_held_n dac_update 0 dac_hold_switch
+* The DAC puts out its first sample from power-on, so the hold also tracks for the first
+* 10 ns. Without this path the hold capacitors float at DC, the operating point falls back
+* to ngspice's transient method, and the inputs and both references start far from 0.55 V.
+Vdacinit dac_init 0 PWL(0 1 10n 1 10.1n 0)
+Sinitp dac_next_p dac_held_p dac_init 0 dac_hold_switch
+Sinitn dac_next_n dac_held_n dac_init 0 dac_hold_switch
 Choldp dac_held_p 0 1p
 Choldn dac_held_n 0 1p
 Eoutp dacp 0 dac_held_p 0 1
