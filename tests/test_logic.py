@@ -167,7 +167,7 @@ def test_spice_view(built):
 
 def test_lean_view(built):
     """The lean view drives each gated line from its bridge, with the inverter's sense, and
-    runs the reset synchroniser as XSPICE flops; everything else is the full view's."""
+    runs the reset synchroniser and the divider as XSPICE flops; everything else is the full view's."""
     full = subcircuit((built / "nitfir2_logic.spice").read_text())
     lean = subcircuit((built / "nitfir2_logic_lean.spice").read_text())
     assert [line for line in lean if line.lower().startswith(".subckt")] == [" ".join([".subckt", "nitfir2_logic", *PORTS])]
@@ -178,7 +178,8 @@ def test_lean_view(built):
     assert set(kept) <= set(instances) and all(kept[name] == instances[name] for name in kept)
     assert {instances[name][1] for name in dropped if instances[name][-1].startswith("sg13g2_inv_")} == set(GATED.values())
     assert {name for name in dropped if instances[name][-1] == "sg13g2_dfrbpq_1"} == {"Xu_reset_meta", "Xu_reset_sync"}
-    assert len(dropped) == len(GATED) + 2
+    assert {name for name in dropped if instances[name][-1] == "sg13g2_dfrbp_1"} == {"Xu_divider"}
+    assert len(dropped) == len(GATED) + 3
 
     # a line whose inverter input rested low now rests high, from the inverting bridge, and the other way round
     vectors = {words[0]: re.findall(r"\[([^\]]*)\]", line) for line in lean if (words := line.split()) and words[0].startswith("A")}
@@ -188,6 +189,13 @@ def test_lean_view(built):
         assert node not in low + high
     assert vectors["Areset_out"][1].split() == ["reset_sync_n"]
     assert re.search(r"(?m)^Areset_sync flop_meta_n flop_clock null flop_clear flop_sync_n null nitfir2_reset_flop$", "\n".join(lean))
+
+    # the divider keeps the kit flop's nodes: D from the kit gate, Q and Q_N to h and h_n, cleared with reset_sync_n
+    assert instances["Xu_divider"][1:6] == ["h", "h_n", "CLK54", "divide", "reset_sync_n"]
+    assert [part.split() for part in vectors["Adivider_in"]] == [["divide"], ["flop_divide"]]
+    assert [part.split() for part in vectors["Adivider_out"]] == [["flop_h", "flop_h_n"], ["h", "h_n"]]
+    assert re.search(r"(?m)^Adivider_clear flop_sync_n flop_divider_clear nitfir2_reset_invert$", "\n".join(lean))
+    assert re.search(r"(?m)^Adivider flop_divide flop_clock null flop_divider_clear flop_h flop_h_n nitfir2_divider_flop$", "\n".join(lean))
     # the flops' digital nodes are their own, apart from the ones that the sequencer's bridges drive
     sequencer_nodes = {node for name, vector in vectors.items() if name.startswith("Asequencer")
                        for part in vector for node in part.split()}
@@ -287,6 +295,13 @@ def test_netlister_refuses_bad_input(built, tmp_path):
     (tmp_path / "other.json").write_text(other)
     synchroniser = run(["python3", *script, "--json", str(tmp_path / "other.json"), "--vvp", str(tmp_path / "x.vvp"), "--rtl", rtl])
     assert synchroniser.returncode != 0 and "reset synchroniser" in synchroniser.stderr
+
+    # so can a divider of another name
+    renamed = (built / "nitfir2_logic.json").read_text().replace('"u_divider"', '"u_halver"')
+    assert renamed != (built / "nitfir2_logic.json").read_text()
+    (tmp_path / "renamed.json").write_text(renamed)
+    divider = run(["python3", *script, "--json", str(tmp_path / "renamed.json"), "--vvp", str(tmp_path / "x.vvp"), "--rtl", rtl])
+    assert divider.returncode != 0 and "divider" in divider.stderr
 
 
 

@@ -32,6 +32,13 @@ COSIM_DELAY = "150p"
 # The reset synchroniser's kit flops, which the lean view replaces, and their delay there
 SYNCHRONISER = ("u_reset_meta", "u_reset_sync")
 RESET_FLOP_DELAY = "200p"
+
+# The divider flop, which the lean view also replaces. The kit flop takes 240 to 260 ps from
+# CLK54 to h at tt (logic_phases, full view); the XSPICE flop gets that less the sense delay
+# and half the bridge's edge. The phases all follow h, so the corners' spread of this delay
+# only moves them together.
+DIVIDER = "u_divider"
+DIVIDER_DELAY = "210p"
 BRIDGE_SENSE = "10p"
 BRIDGE_EDGE = "60p"
 
@@ -279,11 +286,17 @@ def main():
     synchroniser = [line for line in instances if kinds[line][0] in SYNCHRONISER]
     if len(synchroniser) != len(SYNCHRONISER) or not all(kinds[line][1] == "sg13g2_dfrbpq_1" for line in synchroniser):
         raise SystemExit(f"the reset synchroniser is not the two sg13g2_dfrbpq_1 {', '.join(SYNCHRONISER)}")
-    kept = [line for line in instances if kinds[line][0] not in SYNCHRONISER and line.split()[2] not in drivers]
+    divider = [line for line in instances if kinds[line][0] == DIVIDER]
+    if len(divider) != 1 or kinds[divider[0]][1] != "sg13g2_dfrbp_1":
+        raise SystemExit(f"the divider is not the sg13g2_dfrbp_1 {DIVIDER}")
+    divider_pins = dict(zip(pins["sg13g2_dfrbp_1"], divider[0].split()[1:]))
+    replaced = set(SYNCHRONISER) | {DIVIDER}
+    kept = [line for line in instances if kinds[line][0] not in replaced and line.split()[2] not in drivers]
     lean_count = sum(devices[kinds[line][1]] for line in kept)
-    lean = view(ports, args.vvp, analog_in, digital_in, digital_out, lean_bridges, kept, reset_flops(),
+    lean = view(ports, args.vvp, analog_in, digital_in, digital_out, lean_bridges, kept,
+                reset_flops() + divider_flop(divider_pins),
                 f"{lean_count} MOS in {len(kept)} kit cells, the lean view: the sequencer drives its "
-                f"{len(drivers)} lines and the reset synchroniser runs in XSPICE")
+                f"{len(drivers)} lines and the reset synchroniser and the divider run in XSPICE")
     Path(args.lean).write_text(lean)
     Path(args.wrapper).write_text(wrapper(inputs, outputs, high, "rtl/nitfir2_sequencer.sv"))
     print(f"{args.spice}: {count} MOS in {len(instances)} kit cells, {len(inputs)} bits into d_cosim, {len(outputs)} out")
@@ -305,6 +318,23 @@ def reset_flops():
         "Areset_meta flop_one flop_clock null flop_clear flop_meta_n null nitfir2_reset_flop",
         "Areset_sync flop_meta_n flop_clock null flop_clear flop_sync_n null nitfir2_reset_flop",
         "Areset_out [ flop_sync_n ] [ reset_sync_n ] nitfir2_drive",
+    ]
+
+
+def divider_flop(pins):
+    """The CLK54 divider as an XSPICE flop on the synchroniser's sensed clock, cleared while
+    reset_sync_n is low. Its input is sensed from the kit gate that still makes it, and both
+    outputs are driven with a gate's edge, as the kit flop's were."""
+    if pins.get("CLK") != "CLK54" or pins.get("RESET_B") != "reset_sync_n":
+        raise SystemExit(f"the divider {DIVIDER} is not clocked by CLK54 and cleared by reset_sync_n")
+    return [
+        "",
+        "* divider",
+        f".model nitfir2_divider_flop d_dff clk_delay={DIVIDER_DELAY} reset_delay={DIVIDER_DELAY} ic=0",
+        f"Adivider_in [ {pins['D']} ] [ flop_divide ] nitfir2_sense",
+        "Adivider_clear flop_sync_n flop_divider_clear nitfir2_reset_invert",
+        "Adivider flop_divide flop_clock null flop_divider_clear flop_h flop_h_n nitfir2_divider_flop",
+        f"Adivider_out [ flop_h flop_h_n ] [ {pins['Q']} {pins['Q_N']} ] nitfir2_drive",
     ]
 
 
