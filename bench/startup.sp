@@ -32,6 +32,10 @@ XCloadn outn 0 cap_cmim w=25.8u l=25.8u
 .control
 set num_threads=1
 option klu
+* With every supply at 0 V at the start, most nodes have no DC path, and ngspice's gmin and
+* source stepping fail there at ss_cold. 1 Tohm from every node to ground gives them one, and
+* at 1.32 V it draws at most 1.3 pA from any node.
+option rshunt=1e12
 tran 1n 1.02u
 rusage traniter tranpoints
 

@@ -5,7 +5,7 @@ The plan was reviewed against the specification before design work began. Each
 finding below was worked as a concrete failing case. The table keeps the case,
 its severity, the fix that went into the plan and the test or run that covers
 it. Where that test does not exist yet, the table says so, and the item stands
-in ``signoff/pending``.
+in the pending list of the sign-off configuration.
 
 First review
 ------------
@@ -64,8 +64,7 @@ First review
      - Cost measured on a 0.3 us slice first, counters and test decode in
        d_cosim, 0.25 us of start-up from an operating point, tap runs of
        0.5 us, faults aimed at short benches.
-     - The CPU time printed by every bench, and the record in
-       doc/simulation_cost.md.
+     - The CPU time printed by every bench, and the note Simulation cost.
    * - 6
      - h sums to 2, so a passband reference of freqz(h) reads every figure
        6.02 dB low.
@@ -190,16 +189,16 @@ findings below were fixed in the plan and in the circuit.
        residue and THD by more than a tenth of their margins. The
        whole-circuit decks run a lean view of the logic. CI runs the OTA's
        configuration beside the filter's.
-     - cpu_s of every bench and doc/simulation_cost.md. cpu_budget stays in
-       signoff/pending.
+     - cpu_s of every bench and the note Simulation cost. cpu_budget stays
+       in the pending list.
    * - C5
      - The worst of eight mismatch samples puts the 27 MHz offset tone at
        -41.7 dB against -40 dB, and nothing cancels the OTA offset.
      - minor
      - An estimate at 3 sigma from the OTA's device mismatch gives -35.7 dB
-       (doc/offset-tone.md). Offset cancellation is not built.
+       (the note Offset tone). Offset cancellation is not built.
      - offset_tone_mismatch in eight samples, the estimate, and the
-       offset_cancellation item in signoff/pending.
+       offset_cancellation item in the pending list.
    * - C6
      - The same offsets give the mismatch samples function errors of -28 to
        -43 dB, which a transmit I channel sees as carrier leakage.
@@ -218,7 +217,7 @@ findings below were fixed in the plan and in the circuit.
      - minor
      - The bench DAC takes each sample a fixed delay after the simulated
        DACCLK rises, 3 ns in the corner runs and 5 ns in a crossing.
-     - The DAC-delay crossing at ss_cold and ss_hot (doc/crossings.md).
+     - The DAC-delay crossing at ss_cold and ss_hot (the note Crossings).
 
 Review of the buffered references
 ---------------------------------

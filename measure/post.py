@@ -52,9 +52,15 @@ def read_vectors(path, names):
     time = data[:, 0]
     if not np.allclose(data[:, 0::2], time[:, None], rtol=1e-9, atol=1e-15):
         raise MeasurementError(f"{path}: the time columns differ")
-    if not np.all(np.diff(time) > 0):
-        raise MeasurementError(f"{path}: time does not increase on every line")
-    return time, dict(zip(names, data[:, 1::2].T))
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time goes backwards")
+
+    # ngspice writes several solutions at one time where XSPICE events iterate, and the last
+    # of them is the one that holds
+    last = np.append(np.diff(time) > 0, True)
+    if not np.any(last[:-1]):
+        raise MeasurementError(f"{path}: fewer than two time points")
+    return time[last], dict(zip(names, data[last][:, 1::2].T))
 
 
 def read_wrdata(path):

@@ -518,7 +518,15 @@ def test_garbled_stimulus_fails(tmp_path, text):
 
 @pytest.mark.parametrize("name", ["output_text.txt", "output_columns.txt", "output_header.txt",
                                   "output_time.txt", "output_nan.txt", "output_times_differ.txt",
-                                  "output_blank_line.txt", "output_empty.txt", "output_missing.txt"])
+                                  "output_blank_line.txt", "output_empty.txt", "output_missing.txt",
+                                  "output_one_time.txt"])
 def test_garbled_output_fails(name):
     with pytest.raises(MeasurementError):
         post.read_wrdata(CASES / name)
+
+
+def test_repeated_time_keeps_the_last_solution():
+    """Where XSPICE events iterate, ngspice writes several lines at one time; the last holds."""
+    time, differential = post.read_wrdata(CASES / "output_repeated_time.txt")
+    assert time.tolist() == [0, 1e-10, 2e-10]
+    assert differential == pytest.approx([0, 0.08, 0.1])

@@ -30,4 +30,4 @@ The estimate exceeds -40 dB by 4.3 dB. The eight samples of the first circuit ag
 
 ## What it would take
 
-No single group dominates, so sizing alone would need about four times the area of every main device to bring the tone under -40 dB at 3 sigma. A larger input pair raises the noise gain as well, and larger sinks and control devices slow the fold node and the common-mode loop. The way to meet the row at 3 sigma is to cancel the offset. Storing it on CF in the reset half needs the OTA in unity gain there, which puts the input common mode at the output's 0.55 V and starves the tail at 1.08 V, so it needs either a common-mode reference that moves the outputs to VCMI in reset or an auxiliary nulling input on the OTA with a reset split into three parts. Neither is built yet. Offset cancellation stands in `signoff/pending` with this estimate.
+No single group dominates, so sizing alone would need about four times the area of every main device to bring the tone under -40 dB at 3 sigma. A larger input pair raises the noise gain as well, and larger sinks and control devices slow the fold node and the common-mode loop. The way to meet the row at 3 sigma is to cancel the offset. Storing it on CF in the reset half needs the OTA in unity gain there, which puts the input common mode at the output's 0.55 V and starves the tail at 1.08 V, so it needs either a common-mode reference that moves the outputs to VCMI in reset or an auxiliary nulling input on the OTA with a reset split into three parts. Neither is built yet. Offset cancellation stands in the pending list with this estimate.

@@ -26,11 +26,11 @@ These CPU figures were taken with five to eight other runs on the machine, and t
 
 ## Views
 
-The whole-circuit decks run a lean view of the logic (`build/logic/nitfir2_logic_lean.spice`). It differs from the full view in two places. The 44 lines that the sequencer gates in d_cosim (transfer, summing-node reset, output short, CMFB clocks and CMFB reset) are driven by their bridges directly, without the kit inverter that follows each bridge in the full view. The plan allows this for the controls that no sampling edge depends on. The two flops of the reset synchroniser run as XSPICE flops, because after the release they only load CLK54. The divider flop, the delay line, the phase gates and the drivers of the sampling, bottom-plate, bottom-plate short, multiplexer and DACCLK lines stay at transistor level, so every sampling edge is real at every corner. The lean view has 260 MOS against 412.
+The whole-circuit decks run a lean view of the logic (`build/logic/nitfir2_logic_lean.spice`). It differs from the full view in three places. The 44 lines that the sequencer gates in d_cosim (transfer, summing-node reset, output short, CMFB clocks and CMFB reset) are driven by their bridges directly, without the kit inverter that follows each bridge in the full view. The plan allows this for the controls that no sampling edge depends on. The two flops of the reset synchroniser run as XSPICE flops, because after the release they only load CLK54. The CLK54 divider runs as an XSPICE flop too, with the kit flop's 250 ps from CLK54 to h at tt. Every phase and DACCLK follow h, so the spread of that delay over the corners (180 ps at ff_cold to 400 ps at ss_cold in the full view) moves them all together and changes no interval between two edges. The gate in front of the divider, the delay line, the phase gates and the drivers of the sampling, bottom-plate, bottom-plate short, multiplexer and DACCLK lines stay at transistor level, so every sampling edge is real at every corner. The lean view has 226 MOS against 412.
 
 In the lean view the bridged lines switch 0 to 120 ps earlier than through their inverters at tt (logic_phases on both views). The logic_phases bench keeps the full view, so the gap and delay rows judge the kit cells.
 
-On a 0.4 us slice of the multitone deck at tt, run side by side, the lean view took 2.4% fewer iterations and 12% less CPU than the full view (209 s against 238 s). Moving gates into d_cosim saves little, because each bridge costs about as much as the inverter that it replaces, and the first circuit found the same.
+On a 0.4 us slice of the multitone deck at tt, run side by side, the lean view with the kit divider took 2.4% fewer iterations and 12% less CPU than the full view (209 s against 238 s). Moving gates into d_cosim saves little, because each bridge costs about as much as the inverter that it replaces, and the first circuit found the same. The divider is different, since its 34 MOS switch inside on both edges of CLK54. On a 0.35 us slice at tt, run side by side, the XSPICE divider took 7.5% fewer iterations and 13% less CPU than the kit divider (112 s against 129 s).
 
 ## Whole-circuit runs
 
@@ -39,4 +39,4 @@ On a 0.4 us slice of the multitone deck at tt, run side by side, the lean view t
 | multitone at tt | full | 1416 s | 48,770 | 175,415 |
 | thd at tt | full | 1450 s | 49,784 | 178,587 |
 
-A whole-circuit run therefore costs more than twice the 10 CPU-minutes budgeted, and cpu_budget stays open in `signoff/pending` after the three recorded attempts above (chgtol=1e-13, chgtol=1e-12 and xtrtol=7).
+A whole-circuit run therefore costs more than twice the 10 CPU-minutes budgeted, and cpu_budget stays open in the pending list after the three recorded attempts above (chgtol=1e-13, chgtol=1e-12 and xtrtol=7).
