@@ -130,7 +130,9 @@ def test_spice_view(built):
     vectors = {words[0]: re.findall(r"\[([^\]]*)\]", line) for line in lines if (words := line.split()) and words[0].startswith("A")}
     sense, cosim, low, high = (vectors[name] for name in ("Asequencer_in", "Asequencer", "Asequencer_rest_low", "Asequencer_rest_high"))
     assert sense[1].split() == cosim[0].split()
-    assert sorted(cosim[1].split()) == sorted(low[0].split() + high[0].split())
+    restores = {words[1]: words[2] for words in (line.split() for line in lines)
+                if words and words[0].startswith("Arestore_") and words[-1] == "nitfir2_restore"}
+    assert sorted(cosim[1].split()) == sorted(low[0].split() + list(restores))
     assert sense[0].split() == ["CLK54", "reset_sync_n", "h", "TE", "SEL2", "SEL1", "SEL0",
                                 "p1_early_transfer_n", "p1_delayed_n", "p2_early_transfer_n", "p2_delayed_n"]
 
@@ -139,11 +141,15 @@ def test_spice_view(built):
     assert sensed and all(0 < int(delay) <= 50 for delay in sensed.groups())
 
     # Outputs that rest high go out inverted, since the operating point sees every output of
-    # d_cosim at 0, and their bridge inverts them back
+    # d_cosim at 0, and a digital inverter turns each back ahead of the same bridge as the others
     assert set(low[1].split()) == REST_LOW
-    assert re.search(r"(?m)^\.model nitfir2_drive_inverted dac_bridge out_low=\{vddd\} out_high=0 ", text)
-    assert all(node.startswith("d_inverted_") for node in high[0].split())
-    assert not [node for node in low[0].split() if node.startswith("d_inverted_")]
+    assert not re.search(r"(?m)^\.model \S+ dac_bridge out_low=\{vddd\}", text)
+    assert next(line for line in lines if line.startswith("Asequencer_rest_high ")).split()[-1] == "nitfir2_drive"
+    assert re.search(r"(?m)^\.model nitfir2_restore d_inverter rise_delay=1p fall_delay=1p$", text)
+    inverted = [node for node in cosim[1].split() if node.startswith("d_inverted_")]
+    assert inverted and not [node for node in low[0].split() if node.startswith("d_inverted_")]
+    assert sorted(restores) == sorted(inverted)
+    assert high[0].split() == [restores[node] for node in inverted]
 
     # the bridges drive gate inputs inside, never a port of the subcircuit
     driven = low[1].split() + high[1].split()

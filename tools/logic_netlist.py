@@ -338,6 +338,10 @@ def divider_flop(pins):
     ]
 
 
+def restored(node):
+    return node + "_restored"
+
+
 def view(ports, vvp, analog_in, digital_in, digital_out, bridges, instances, extra, summary):
     (low_digital, low_analog), (high_digital, high_analog) = bridges["low"], bridges["high"]
     return "\n".join([
@@ -350,11 +354,17 @@ def view(ports, vvp, analog_in, digital_in, digital_out, bridges, instances, ext
         f'.model nitfir2_sequencer_cosim d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={COSIM_DELAY}',
         f".model nitfir2_sense adc_bridge in_low={{vddd/2}} in_high={{vddd/2}} rise_delay={BRIDGE_SENSE} fall_delay={BRIDGE_SENSE}",
         f".model nitfir2_drive dac_bridge out_low=0 out_high={{vddd}} out_undef={{vddd/2}} t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE}",
-        f".model nitfir2_drive_inverted dac_bridge out_low={{vddd}} out_high=0 out_undef={{vddd/2}} t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE}",
         *wrap(["Asequencer_in", "[", *analog_in, "]", "[", *digital_in, "]", "nitfir2_sense"]),
         *wrap(["Asequencer", "[", *digital_in, "]", "[", *digital_out, "]", "nitfir2_sequencer_cosim"]),
         *wrap(["Asequencer_rest_low", "[", *low_digital, "]", "[", *low_analog, "]", "nitfir2_drive"]),
-        *wrap(["Asequencer_rest_high", "[", *high_digital, "]", "[", *high_analog, "]", "nitfir2_drive_inverted"]),
+        "",
+        "* The outputs that rest high leave d_cosim inverted, and a digital inverter turns them back",
+        "* ahead of the same bridge as the others. A dac_bridge with out_low above out_high crosses",
+        "* mid-supply 30 ps before the plain one, which skewed the two gates of each CMFB switch.",
+        ".model nitfir2_restore d_inverter rise_delay=1p fall_delay=1p",
+        *[f"Arestore_{node[2:]} {node} {restored(node)} nitfir2_restore" for node in high_digital],
+        *wrap(["Asequencer_rest_high", "[", *[restored(node) for node in high_digital], "]", "[", *high_analog, "]",
+               "nitfir2_drive"]),
         "",
         *extra,
         "",
