@@ -74,12 +74,15 @@ CROSSING_CORNERS := ff_hot_low,ff_hot_low_wcs,ss_cold_bcs,ff_cold_wcs
 crossings: build
 	mkdir -p build/crossings
 	status=0; \
-	$(SIGNOFF) sim $(CROSSINGS) ota_loop cmref_loop logic_phases startup taps --at tap=3 \
+	$(SIGNOFF) sim $(CROSSINGS) ota_loop cmref_loop logic_phases startup \
 	  --corner $(CROSSING_CORNERS) --samples 0 -j 4 --out build/crossings/corners \
 	  > build/crossings/corners.log 2>&1 || status=1; \
+	$(SIGNOFF) sim $(CROSSINGS) taps --at tap=3 --corner $(CROSSING_CORNERS) --samples 0 -j 4 \
+	  --out build/crossings/taps > build/crossings/taps.log 2>&1 || status=1; \
 	$(SIGNOFF) sim $(CROSSINGS) multitone multitone_dac_late --corner ss_cold,ss_hot --samples 0 -j 4 \
 	  --out build/crossings/dac > build/crossings/dac.log 2>&1 || status=1; \
-	cat build/crossings/corners/spec/table.md build/crossings/dac/spec/table.md; exit $$status
+	cat build/crossings/corners/spec/table.md build/crossings/taps/spec/table.md build/crossings/dac/spec/table.md; \
+	exit $$status
 
 # 3-sigma estimate of the offset tone from the OTA's device mismatch, outside CI
 offset-estimate:

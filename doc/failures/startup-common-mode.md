@@ -28,11 +28,24 @@ Each attempt was one startup run at ff_cold in a scratch copy, on the schematic.
 
 Neither meets the row, and the second raises the differential load on the DAC to 0.3%, so neither is in the design.
 
-Attempt 3 is the design now. VCMO and VCMI are driven by unity-gain buffers of their resistive senses, so the refresh switches no longer move VCMO. The startup bench (`signoff sim signoff/nitfir2.toml startup --samples 0`, schematic) read the figures below at ss_cold and ff_cold, and was not run at tt or ss_hot.
+Attempt 3 put VCMO and VCMI on unity-gain buffers of their resistive senses, so the refresh switches no longer move VCMO. The startup bench (`signoff sim signoff/nitfir2.toml startup --samples 0`, schematic) read the figures below at ss_cold and ff_cold.
 
 | Attempt | Corner | VCMO | VCMI | Output common mode | Error |
 |---|---|---|---|---|---|
 | 3 | ss_cold | 0.549 V | 0.300 V | 0.550 V | 0.4 mV |
 | 3 | ff_cold | 0.549 V | 0.299 V | 0.574 V | 24.0 mV |
 
-The first offset is gone at both corners. The second, the output common mode sitting above VCMO by the switch charge on the sense capacitors and `cmc`, is still 25 mV at ff_cold, so the row is still missed there, now at 24.0 mV as built. The next attempts are dummy switches on the refresh capacitors and a CMFB whose reference and sense sides see equal switch charge.
+The first offset was gone at both corners, and the second, the output common mode above VCMO, was still 24 mV at ff_cold.
+
+## What closed it
+
+Three later changes to the circuit brought the row in. The CMFB is held in a defined state in reset, cmc at VBCM and the outputs at VCMO, and that state ends with the paths' own reset. Path B takes the CMFB clocks crossed, so that neither OTA meets its refresh capacitors in reset. And the two gates of each CMFB switch now move together, which removed a difference of 23 mV between the two paths' common modes at ff_cold (the note Path B's output common mode 21 mV high at ff_cold). With the class-AB VCMO buffer and the extracted OTA the startup bench reads the figures below (`signoff sim signoff/nitfir2.toml startup --samples 0` in a scratch copy of the committed circuit).
+
+| Corner | VCMO | VCMI | Output common mode | Error |
+|---|---|---|---|---|
+| tt | 0.551 V | 0.300 V | 0.555 V | 5.0 mV |
+| ss_hot | 0.550 V | 0.300 V | 0.546 V | 3.6 mV |
+| ss_cold | 0.551 V | 0.300 V | 0.551 V | 0.6 mV |
+| ff_cold | 0.550 V | 0.299 V | 0.560 V | 9.5 mV |
+
+What is left at ff_cold is mostly the error of the VBCM replica in the bias cell, 8.6 mV in ota_loop's out_cm_error_mv.
