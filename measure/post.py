@@ -185,9 +185,10 @@ def read_tap_select():
     text = os.environ.get("SIGNOFF_TAP")
     if text is None:
         raise MeasurementError("SIGNOFF_TAP is not set, so the tap under test is unknown")
-    if not re.fullmatch(r"\s*[0-7]\s*", text):
+    # signoff sim --at hands the tap over as a decimal, 3.0 for 3
+    if not re.fullmatch(r"\s*[0-7](\.0*)?\s*", text):
         raise MeasurementError(f"SIGNOFF_TAP is '{text}', not a tap from 0 to 7")
-    return int(text)
+    return int(float(text))
 
 
 def read_step_stimulus(path):

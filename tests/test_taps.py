@@ -88,6 +88,16 @@ def test_each_tap_reads_its_design_value(tmp_path, tap):
     assert figures["tap_gain"] == pytest.approx(H[tap], abs=1e-4)
 
 
+def test_tap_given_as_a_decimal_reads_that_tap(tmp_path):
+    stimulus_path, inputs = write_stimulus(tmp_path)
+    write_output(tmp_path, inputs, 3, H[3])
+    result = run_post(tmp_path, stimulus_path, "3.0")
+    assert result.returncode == 0, result.stderr
+    figures = {name.strip(): float(value) for name, value in
+               (line.split("=") for line in result.stdout.splitlines())}
+    assert figures["tap_gain"] == pytest.approx(H[3], abs=1e-4)
+
+
 @pytest.mark.parametrize("tap", [0, 3])
 def test_earliest_positive_reading_misses_the_start(tmp_path, tap):
     # Eight periods put the step at period 4, so the positive reading is period 3, after three bad ones
@@ -140,7 +150,7 @@ def assert_fails(result):
     assert "error" in result.stderr
 
 
-@pytest.mark.parametrize("tap", [None, "", "8", "-1", "3.0", "x"])
+@pytest.mark.parametrize("tap", [None, "", "8", "-1", "3.5", "8.0", "x"])
 def test_bad_tap_select_fails(tmp_path, tap):
     stimulus_path, inputs = write_stimulus(tmp_path)
     write_output(tmp_path, inputs, 2, H[2])
