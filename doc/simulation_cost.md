@@ -34,9 +34,22 @@ On a 0.4 us slice of the multitone deck at tt, run side by side, the lean view w
 
 ## Whole-circuit runs
 
-| Run | View | CPU | Points | Iterations |
-|---|---|---|---|---|
-| multitone at tt | full | 1416 s | 48,770 | 175,415 |
-| thd at tt | full | 1450 s | 49,784 | 178,587 |
+The table gives each bench of the final CI run (`.ci/run` on a clean clone, 8 cores, with the lean view and the extracted OTA). The CPU figures are the cpu_s that each deck prints, taken with eight runs side by side. Points and iterations are ngspice's transient counts. ota_loop and cmref_loop are AC benches and have none.
 
-A whole-circuit run therefore costs more than twice the 10 CPU-minutes budgeted, and cpu_budget stays open in the pending list after the three recorded attempts above (chgtol=1e-13, chgtol=1e-12 and xtrtol=7).
+| Bench | Runs | CPU a run | Points a run | Iterations a run |
+|---|---|---|---|---|
+| multitone, 4 corners and 8 mismatch samples | 12 | 1191 to 1247 s (tt 1218 s) | 40,152 to 41,364 | 144,061 to 146,684 |
+| thd, 4 corners | 4 | 1203 to 1252 s | 40,737 to 42,438 | 147,259 to 149,912 |
+| taps, 8 taps at tt | 8 | 214 to 223 s | 6,555 to 6,744 | 23,146 to 23,819 |
+| startup, 4 corners | 4 | 385 to 411 s | 12,143 to 12,316 | 43,707 to 44,949 |
+| logic_phases, full view | 4 | 95 to 114 s | 5,199 to 5,495 | 15,243 to 16,271 |
+| cmref_loop | 4 | 208 to 365 s | | |
+| ota_loop | 4 | 57 to 71 s | | |
+
+Against the first circuit's full view (1416 s, 48,770 points and 175,415 iterations for multitone at tt), the lean view with the XSPICE divider and the lines that rest high driven through the same bridge as the others takes 15% fewer points and 17% fewer iterations. The last change alone took about 10% of the points, because the two groups of bridged lines no longer switch 30 ps apart. A whole-circuit run still costs about 20 CPU-minutes at tt, twice the 10 CPU-minutes budgeted, and cpu_budget stays open in the pending list after the three recorded attempts above (chgtol=1e-13, chgtol=1e-12 and xtrtol=7).
+
+## Sign-off run
+
+The runs above add up to about 24,600 CPU-seconds. The final CI took 3669 s (61.2 minutes) on 8 cores: 3335 s for the specification runs of the filter, 250 s for the planted fault, which runs the eight taps again, and the rest for the tests and the build. The OTA's own configuration ran beside it on two cores and passed in about 5 minutes.
+
+That is 1.2 minutes over the 60 minutes budgeted, so ci_time stands in the pending list. A sign-off run of nearly the same circuit, two hours earlier on the same machine, took 55.5 minutes. Its multitone run at tt took 1109 s for 161,990 iterations (6.8 ms an iteration), and the final one 1218 s for 145,631 (8.4 ms), so the machine itself ran about 20% slower an iteration. With 16 whole-circuit runs on 8 cores the filter's runs come in two waves of about 20 minutes each, and every further 10% off a whole-circuit run takes about 4 minutes off CI.
