@@ -187,10 +187,12 @@ findings below were fixed in the plan and in the circuit.
      - serious
      - Tolerances were tried and rejected, because they move the reset
        residue and THD by more than a tenth of their margins. The
-       whole-circuit decks run a lean view of the logic. CI runs the OTA's
-       configuration beside the filter's.
-     - cpu_s of every bench and the note Simulation cost. cpu_budget stays
-       in the pending list.
+       whole-circuit decks run a lean view of the logic, with the reset
+       synchroniser and the CLK54 divider in XSPICE. CI runs the OTA's
+       configuration beside the filter's. A run still takes about 20
+       CPU-minutes at tt, and the final CI took 61.2 minutes on 8 cores.
+     - cpu_s of every bench and the note Simulation cost. cpu_budget and
+       ci_time stay in the pending list.
    * - C5
      - The worst of eight mismatch samples puts the 27 MHz offset tone at
        -41.7 dB against -40 dB, and nothing cancels the OTA offset.
