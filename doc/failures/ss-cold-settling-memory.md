@@ -19,3 +19,5 @@ The second showed once the first was mended. With 16 um summing-node switches, p
 The summing-node switches are 16 um wide (they were 2 um), which keeps the reset time constant near 1 ns at ss_cold. Path B takes the CMFB clocks crossed (CK2 on its CK1 inputs and the other way round), so each OTA refreshes its sense capacitors while it transfers and recharges its refresh capacitors while it resets. No refresh capacitor meets an output in reset any more.
 
 multitone now prints `reset_residue_pct`, the largest differential output of either path at the end of its reset over the record, and a row of the project's own holds it to 0.02%. After both changes, with the extracted OTA, multitone at ss_cold read a residue of 0.0065%, passband deviations of -0.032 to -0.040 dB, a function error of -47.4 dB and an image rejection of 57.7 dB (`signoff sim signoff/nitfir2.toml multitone --corner ss_cold`, from a scratch copy that also saved the reference and CMFB nodes).
+
+In the final CI, with the class-AB VCMO buffer, the XSPICE divider and every switch line through the same bridge, multitone at ss_cold read a residue of 0.0165%, passband deviations of -0.040 to -0.049 dB, a function error of -45.7 dB and an image rejection of 56.9 dB, and thd read -67.0 dB. The residue is 2.5 times the earlier run's and still within its row. It sits at tens of microvolts, where the time steps that the switch lines force move it, as the tolerance attempts in the note Simulation cost showed.
