@@ -41,7 +41,7 @@ Every figure below comes from transistors simulated in ngspice through `signoff`
 | Supply power at 1.2 V and 27 C | 6 mW or less | 3.73 mW | | | |
 | Tap read in test mode, worst of eight | within 1.5% of the largest tap | 0.44% | | | |
 
-Every row is met. In the eight fixed-seed mismatch samples at tt the image rejection is 54.9 to 56.8 dB (limit 40 dB), and the 27 MHz tone that the two paths' offsets make is -40.2 to -54.9 dB against full scale (limit -40 dB, own). That tone is close to its limit because nothing cancels the OTA offset, and an estimate from the OTA's device mismatch puts it at -35.7 dB at 3 sigma (the note Offset tone). The same offsets give the mismatch samples function errors of -29.7 to -40.1 dB. The logic bench in Icarus reports no failure and no unknown output at RTL and on the synthesised gates.
+Every row in the table is met. In the eight fixed-seed mismatch samples at tt the image rejection is 54.9 to 56.8 dB (limit 40 dB), and the 27 MHz tone that the two paths' offsets make is -40.2 to -54.9 dB against full scale (limit -40 dB, own). That tone is close to its limit because nothing cancels the OTA offset, and an estimate from the OTA's device mismatch puts it at -35.7 dB at 3 sigma (the note Offset tone). The same offsets give the mismatch samples function errors of -29.7 to -40.1 dB. The logic bench in Icarus reports no failure and no unknown output at RTL and on the synthesised gates.
 
 The OTA is also signed off alone (`signoff run signoff/ota.toml`, in the same CI run): DRC with no error, LVS matched, and the differential phase margin on the extracted netlist the same as above at all four corners. Its layout is 63.6 by 109.4 um (6958 um2), shown in `doc/ota_layout.png`.
 
