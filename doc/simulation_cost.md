@@ -53,3 +53,5 @@ Against the first circuit's full view (1416 s, 48,770 points and 175,415 iterati
 The runs above add up to about 24,600 CPU-seconds. The final CI took 3669 s (61.2 minutes) on 8 cores: 3335 s for the specification runs of the filter, 250 s for the planted fault, which runs the eight taps again, and the rest for the tests and the build. The OTA's own configuration ran beside it on two cores and passed in about 5 minutes.
 
 That is 1.2 minutes over the 60 minutes budgeted, so ci_time stands in the pending list. A sign-off run of nearly the same circuit, two hours earlier on the same machine, took 55.5 minutes. Its multitone run at tt took 1109 s for 161,990 iterations (6.8 ms an iteration), and the final one 1218 s for 145,631 (8.4 ms), so the machine itself ran about 20% slower an iteration. With 16 whole-circuit runs on 8 cores the filter's runs come in two waves of about 20 minutes each, and every further 10% off a whole-circuit run takes about 4 minutes off CI.
+
+The planted fault and the tap rows run the taps bench sixteen times. In a scratch copy, taps with 8 DAC periods instead of 10 (the step at period 4, the run 0.43 us instead of 0.51 us) read every tap at tt within 0.006% of the figures above and took 19% less CPU, 173 to 181 s a run (`signoff sim signoff/nitfir2.toml taps --corner tt -j 8`). That would take about 1.5 minutes off CI. It is not in the design, because the full CI was not run again with it.
