@@ -187,7 +187,7 @@ def test_lean_view(built):
     assert {name for name in dropped if instances[name][-1] == "sg13g2_dfrbp_1"} == {"Xu_divider"}
     assert len(dropped) == len(GATED) + 3
 
-    # a line whose inverter input rested low now rests high, from the inverting bridge, and the other way round
+    # a line whose inverter input rested low now rests high, through the restoring inverter, and the other way round
     vectors = {words[0]: re.findall(r"\[([^\]]*)\]", line) for line in lean if (words := line.split()) and words[0].startswith("A")}
     low, high = vectors["Asequencer_rest_low"][1].split(), vectors["Asequencer_rest_high"][1].split()
     for node, line in GATED.items():

@@ -67,6 +67,11 @@ def run_post(folder, stimulus_path, tap):
                           cwd=REPOSITORY, env=environment, capture_output=True, text=True)
 
 
+def printed_figures(result):
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in result.stdout.splitlines())}
+
+
 def measured(tmp_path, tap, gain, **options):
     stimulus_path, inputs = write_stimulus(tmp_path)
     write_output(tmp_path, inputs, tap, gain, **options)
@@ -81,8 +86,7 @@ def test_each_tap_reads_its_design_value(tmp_path, tap):
     write_output(tmp_path, inputs, tap, H[tap])
     result = run_post(tmp_path, stimulus_path, tap)
     assert result.returncode == 0, result.stderr
-    figures = {name.strip(): float(value) for name, value in
-               (line.split("=") for line in result.stdout.splitlines())}
+    figures = printed_figures(result)
     assert list(figures) == ["tap_error_pct", "tap_gain"]
     assert figures["tap_error_pct"] == pytest.approx(0, abs=0.01)
     assert figures["tap_gain"] == pytest.approx(H[tap], abs=1e-4)
@@ -93,8 +97,7 @@ def test_tap_given_as_a_decimal_reads_that_tap(tmp_path):
     write_output(tmp_path, inputs, 3, H[3])
     result = run_post(tmp_path, stimulus_path, "3.0")
     assert result.returncode == 0, result.stderr
-    figures = {name.strip(): float(value) for name, value in
-               (line.split("=") for line in result.stdout.splitlines())}
+    figures = printed_figures(result)
     assert figures["tap_gain"] == pytest.approx(H[3], abs=1e-4)
 
 
