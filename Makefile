@@ -26,7 +26,7 @@ $(STIMULUS)/multitone.spice $(STIMULUS)/thd.spice: $(STIMULUS)/%.spice: measure/
 	$(PYTHON) measure/stimulus.py $* $(STIMULUS) --first-p1 $(FIRST_P1) --periods $(PERIODS)
 
 $(STIMULUS)/taps.spice: measure/stimulus.py bench/record.spice
-	$(PYTHON) measure/stimulus.py taps $(STIMULUS) --first-p1 $(FIRST_P1) --periods 10
+	$(PYTHON) measure/stimulus.py taps $(STIMULUS) --first-p1 $(FIRST_P1) --periods 8
 
 # The drawn OTA, placed from the kit's PCells
 layout: $(LAYOUT)/ota.gds
@@ -50,17 +50,19 @@ layout-picture: $(LAYOUT)/ota.gds layout/plot.py
 multitone thd taps ota_loop startup: build
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0
 
-# What CI runs: the project's own tests, then every configuration signed off. The drawn OTA's
-# configuration runs beside the whole filter's on two cores, so that it fills the cores that the
-# last whole-circuit runs leave idle. Each log is printed whole once both have ended.
+# What CI runs: the project's tests and every configuration signed off, side by side. The tests
+# take about a minute in temporary folders, so they run beside the sign-off runs rather than
+# ahead of them. The drawn OTA's configuration takes two cores beside the whole filter's eight.
+# Each log is printed whole once all have ended.
 test: build
-	$(PYTHON) -m pytest -q tests
 	rm -rf build/ci && mkdir -p build/ci
+	{ $(PYTHON) -m pytest -q tests > build/ci/tests.log 2>&1; echo $$? > build/ci/tests.status; } & \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); cores=$$([ $$config = $(CONFIG) ] && nproc || echo 2); \
 	  { $(SIGNOFF) run $$config -j $$cores > build/ci/$$name.log 2>&1; echo $$? > build/ci/$$name.status; } & \
 	done; wait
-	status=0; for config in $(CONFIGS); do \
+	status=0; echo "== pytest tests"; cat build/ci/tests.log; [ "$$(cat build/ci/tests.status)" = 0 ] || status=1; \
+	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); echo "== signoff run $$config"; cat build/ci/$$name.log; \
 	  [ "$$(cat build/ci/$$name.status)" = 0 ] || status=1; \
 	done; exit $$status

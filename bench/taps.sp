@@ -12,8 +12,8 @@
 
 .save v(outp) v(outn)
 
-* ten DAC periods, the step at the sixth, and the last path B reading at the end of P1 of the eleventh
-.csparam tstop={first_p1 + 10.6 * record_period}
+* eight DAC periods, the step at the fifth, and the last path B reading at the end of P1 of the ninth
+.csparam tstop={first_p1 + 8.6 * record_period}
 
 .control
 set num_threads=1

@@ -132,7 +132,9 @@ def test_spice_view(built):
     assert sense[1].split() == cosim[0].split()
     restores = {words[1]: words[2] for words in (line.split() for line in lines)
                 if words and words[0].startswith("Arestore_") and words[-1] == "nitfir2_restore"}
-    assert sorted(cosim[1].split()) == sorted(low[0].split() + list(restores))
+    aligns = {words[1]: words[2] for words in (line.split() for line in lines)
+              if words and words[0].startswith("Aalign_") and words[-1] == "nitfir2_align"}
+    assert sorted(cosim[1].split()) == sorted(list(aligns) + list(restores))
     assert sense[0].split() == ["CLK54", "reset_sync_n", "h", "TE", "SEL2", "SEL1", "SEL0",
                                 "p1_early_transfer_n", "p1_delayed_n", "p2_early_transfer_n", "p2_delayed_n"]
 
@@ -147,9 +149,13 @@ def test_spice_view(built):
     assert next(line for line in lines if line.startswith("Asequencer_rest_high ")).split()[-1] == "nitfir2_drive"
     assert re.search(r"(?m)^\.model nitfir2_restore d_inverter rise_delay=1p fall_delay=1p$", text)
     inverted = [node for node in cosim[1].split() if node.startswith("d_inverted_")]
-    assert inverted and not [node for node in low[0].split() if node.startswith("d_inverted_")]
+    assert inverted and not [node for node in aligns if node.startswith("d_inverted_")]
     assert sorted(restores) == sorted(inverted)
     assert high[0].split() == [restores[node] for node in inverted]
+
+    # the outputs that rest low pass a buffer of the inverter's delay, so both groups ramp at one instant
+    assert re.search(r"(?m)^\.model nitfir2_align d_buffer rise_delay=1p fall_delay=1p$", text)
+    assert low[0].split() == [aligns[node] for node in cosim[1].split() if node in aligns]
 
     # the bridges drive gate inputs inside, never a port of the subcircuit
     driven = low[1].split() + high[1].split()

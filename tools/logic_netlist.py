@@ -342,6 +342,10 @@ def restored(node):
     return node + "_restored"
 
 
+def aligned(node):
+    return node + "_aligned"
+
+
 def view(ports, vvp, analog_in, digital_in, digital_out, bridges, instances, extra, summary):
     (low_digital, low_analog), (high_digital, high_analog) = bridges["low"], bridges["high"]
     return "\n".join([
@@ -356,12 +360,17 @@ def view(ports, vvp, analog_in, digital_in, digital_out, bridges, instances, ext
         f".model nitfir2_drive dac_bridge out_low=0 out_high={{vddd}} out_undef={{vddd/2}} t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE}",
         *wrap(["Asequencer_in", "[", *analog_in, "]", "[", *digital_in, "]", "nitfir2_sense"]),
         *wrap(["Asequencer", "[", *digital_in, "]", "[", *digital_out, "]", "nitfir2_sequencer_cosim"]),
-        *wrap(["Asequencer_rest_low", "[", *low_digital, "]", "[", *low_analog, "]", "nitfir2_drive"]),
         "",
         "* The outputs that rest high leave d_cosim inverted, and a digital inverter turns them back",
         "* ahead of the same bridge as the others. A dac_bridge with out_low above out_high crosses",
         "* mid-supply 30 ps before the plain one, which skewed the two gates of each CMFB switch.",
+        "* The outputs that rest low pass a buffer of the same delay, so that both groups start their",
+        "* ramps at one instant. Two ramps 1 ps apart made ngspice restart its time step from 0.1 ps.",
         ".model nitfir2_restore d_inverter rise_delay=1p fall_delay=1p",
+        ".model nitfir2_align d_buffer rise_delay=1p fall_delay=1p",
+        *[f"Aalign_{node[2:]} {node} {aligned(node)} nitfir2_align" for node in low_digital],
+        *wrap(["Asequencer_rest_low", "[", *[aligned(node) for node in low_digital], "]", "[", *low_analog, "]",
+               "nitfir2_drive"]),
         *[f"Arestore_{node[2:]} {node} {restored(node)} nitfir2_restore" for node in high_digital],
         *wrap(["Asequencer_rest_high", "[", *[restored(node) for node in high_digital], "]", "[", *high_analog, "]",
                "nitfir2_drive"]),
