@@ -131,7 +131,7 @@ def test_spice_view(built):
     sense, cosim, low, high = (vectors[name] for name in ("Asequencer_in", "Asequencer", "Asequencer_rest_low", "Asequencer_rest_high"))
     assert sense[1].split() == cosim[0].split()
     restores = {words[1]: words[2] for words in (line.split() for line in lines)
-                if words and words[0].startswith("Arestore_") and words[-1] == "nitfir2_restore"}
+                if words and words[0].startswith("Arestore_") and words[-1] == "nitfir2_invert"}
     aligns = {words[1]: words[2] for words in (line.split() for line in lines)
               if words and words[0].startswith("Aalign_") and words[-1] == "nitfir2_align"}
     assert sorted(cosim[1].split()) == sorted(list(aligns) + list(restores))
@@ -147,7 +147,7 @@ def test_spice_view(built):
     assert set(low[1].split()) == REST_LOW
     assert not re.search(r"(?m)^\.model \S+ dac_bridge out_low=\{vddd\}", text)
     assert next(line for line in lines if line.startswith("Asequencer_rest_high ")).split()[-1] == "nitfir2_drive"
-    assert re.search(r"(?m)^\.model nitfir2_restore d_inverter rise_delay=1p fall_delay=1p$", text)
+    assert re.search(r"(?m)^\.model nitfir2_invert d_inverter rise_delay=1p fall_delay=1p$", text)
     inverted = [node for node in cosim[1].split() if node.startswith("d_inverted_")]
     assert inverted and not [node for node in aligns if node.startswith("d_inverted_")]
     assert sorted(restores) == sorted(inverted)
@@ -206,7 +206,7 @@ def test_lean_view(built):
     assert instances["Xu_divider"][1:6] == ["h", "h_n", "CLK54", "divide", "reset_sync_n"]
     assert [part.split() for part in vectors["Adivider_in"]] == [["divide"], ["flop_divide"]]
     assert [part.split() for part in vectors["Adivider_out"]] == [["flop_h", "flop_h_n"], ["h", "h_n"]]
-    assert re.search(r"(?m)^Adivider_clear flop_sync_n flop_divider_clear nitfir2_reset_invert$", "\n".join(lean))
+    assert re.search(r"(?m)^Adivider_clear flop_sync_n flop_divider_clear nitfir2_invert$", "\n".join(lean))
     assert re.search(r"(?m)^Adivider flop_divide flop_clock null flop_divider_clear flop_h flop_h_n nitfir2_divider_flop$", "\n".join(lean))
     # the flops' digital nodes are their own, apart from the ones that the sequencer's bridges drive
     sequencer_nodes = {node for name, vector in vectors.items() if name.startswith("Asequencer")

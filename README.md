@@ -25,29 +25,29 @@ Every figure below comes from transistors simulated in ngspice through `signoff`
 | Passband deviation at 2.11 MHz | within 0.3 dB | -0.037 dB | -0.057 dB | -0.042 dB | -0.038 dB |
 | Passband deviation at 4.22 MHz | within 0.3 dB | -0.038 dB | -0.058 dB | -0.044 dB | -0.039 dB |
 | Passband deviation at 5.48 MHz | within 0.3 dB | -0.039 dB | -0.059 dB | -0.049 dB | -0.039 dB |
-| Image rejection, 4.22 MHz against 22.78 MHz | 40 dB or more | 55.5 dB | 55.3 dB | 56.9 dB | 56.0 dB |
+| Image rejection, 4.22 MHz against 22.78 MHz | 40 dB or more | 55.5 dB | 55.3 dB | 56.9 dB | 55.9 dB |
 | Function error, 128 samples against the quantised design | -30 dB or less (-40 dB at tt) | -47.3 dB | -43.5 dB | -45.7 dB | -47.1 dB |
-| THD at 2.11 MHz, 0.8 Vpp differential | -50 dB or less | -80.9 dB | -80.3 dB | -67.0 dB | -79.6 dB |
-| Output common mode 1 us after power-up | 20 mV or less | 5.0 mV | 3.6 mV | 0.6 mV | 9.5 mV |
+| THD at 2.11 MHz, 0.8 Vpp differential | -50 dB or less | -81.0 dB | -80.4 dB | -67.0 dB | -79.4 dB |
+| Output common mode 1 us after power-up | 20 mV or less | 5.2 mV | 3.5 mV | 0.6 mV | 10.1 mV |
 | OTA differential phase margin, worst configuration | 60 deg or more | 69.7 deg | 75.3 deg | 65.8 deg | 63.3 deg |
 | OTA common-mode phase margin, worst configuration | 45 deg or more | 81.8 deg | 83.5 deg | 90.3 deg | 80.0 deg |
 | VCMO buffer phase margin (own) | 60 deg or more | 70.5 deg | 72.8 deg | 91.2 deg | 67.4 deg |
 | VCMI buffer phase margin (own) | 60 deg or more | 78.3 deg | 75.5 deg | 85.6 deg | 79.9 deg |
 | VCMO error in reset at 150 uA (own) | 5 mV or less | 0.84 mV | 0.53 mV | 0.47 mV | 1.06 mV |
-| Reset residue (own) | 0.02% or less | 0.0102% | 0.0049% | 0.0165% | 0.0047% |
-| Output common-mode drift over the record (own) | 5 mV or less | 0.50 mV | 1.57 mV | 2.18 mV | 1.26 mV |
-| Shortest phase gap, full logic view (own) | 0.25 ns or more | 0.497 ns | 0.756 ns | 0.678 ns | 0.302 ns |
+| Reset residue (own) | 0.02% or less | 0.0102% | 0.0049% | 0.0158% | 0.0046% |
+| Output common-mode drift over the record (own) | 5 mV or less | 0.52 mV | 1.58 mV | 2.18 mV | 1.31 mV |
+| Shortest phase gap, full logic view (own) | 0.25 ns or more | 0.497 ns | 0.756 ns | 0.682 ns | 0.301 ns |
 | CLK54 to path B top plate, full logic view (own) | 2 ns or less | 0.366 ns | 0.544 ns | 0.560 ns | 0.255 ns |
 | Supply power at 1.2 V and 27 C | 6 mW or less | 3.73 mW | | | |
-| Tap read in test mode, worst of eight | within 1.5% of the largest tap | 0.44% | | | |
+| Tap read in test mode, worst of eight | within 1.5% of the largest tap | 0.45% | | | |
 
-Every row in the table is met. In the eight fixed-seed mismatch samples at tt the image rejection is 54.9 to 56.8 dB (limit 40 dB), and the 27 MHz tone that the two paths' offsets make is -40.2 to -54.9 dB against full scale (limit -40 dB, own). That tone is close to its limit because nothing cancels the OTA offset, and an estimate from the OTA's device mismatch puts it at -35.7 dB at 3 sigma (the note Offset tone). The same offsets give the mismatch samples function errors of -29.7 to -40.1 dB. The logic bench in Icarus reports no failure and no unknown output at RTL and on the synthesised gates.
+Every row in the table is met. In the eight fixed-seed mismatch samples at tt the image rejection is 54.9 to 56.8 dB (limit 40 dB), and the 27 MHz tone that the two paths' offsets make is -40.2 to -54.9 dB against full scale (limit -40 dB, own). That tone is close to its limit because nothing cancels the OTA offset, and an estimate from the OTA's device mismatch puts it at -35.7 dB at 3 sigma (the note Offset tone). The same offsets give the mismatch samples function errors of -29.7 to -40.1 dB. The logic bench in Icarus reports no failure and no unknown output at RTL and on the synthesised gates. signoff notes that two operating points converged only by ngspice's transient fallback, startup at ff_cold and logic_phases at ss_cold. Both decks hold RST_N low at the start, which clears every register, the startup deck starts from zero supplies, and both figures are taken many clock periods later.
 
 The OTA is also signed off alone (`signoff run signoff/ota.toml`, in the same CI run): DRC with no error, LVS matched, and the differential phase margin on the extracted netlist the same as above at all four corners. Its layout is 63.6 by 109.4 um (6958 um2), shown in `doc/ota_layout.png`.
 
 The crossings of the corners (fast and hot at 1.08 V, passives against transistors, and the DAC updating 3 and 5 ns after DACCLK) are run by `make crossings` outside CI. Every row is met there too, and the note Crossings has the figures.
 
-A whole-circuit run takes about 20 CPU-minutes at tt, and the final CI took 61.2 minutes on 8 cores, just over the 60 budgeted. The note Simulation cost has the details. The noise row (a model estimate), the model's agreement and the logic's flow rows have no bench yet. The notes in `doc/failures/` explain each design failure, and the Design review keeps the reviews of the plan and of the circuit.
+A whole-circuit run takes about 19 CPU-minutes at tt, and the final CI took 52.4 minutes on 8 cores, within the 60 budgeted. The note Simulation cost has the details. The noise row (a model estimate), the model's agreement and the logic's flow rows have no bench yet. The notes in `doc/failures/` explain each design failure, and the Design review keeps the reviews of the plan and of the circuit.
 
 ## Tools
 
@@ -66,7 +66,7 @@ The project needs these tools, which the machine image provides:
 Two commands do everything on a fresh machine:
 
 - `make` builds the logic and the stimuli and runs the multitone bench at the typical corner, printing its figures.
-- `make test` is what CI runs (through `.ci/run`, which also installs the Python packages): the project's own tests, then `signoff run` on both configurations in `signoff/` side by side.
+- `make test` is what CI runs (through `.ci/run`, which also installs the Python packages): the project's own tests and `signoff run` on both configurations in `signoff/`, all side by side.
 
 Other targets run one bench at tt (`make thd`, `make taps`, `make ota_loop`, `make startup`), draw and extract the OTA (`make layout`, `make layout-picture`), run the crossings (`make crossings`) and estimate the offset tone (`make offset-estimate`).
 

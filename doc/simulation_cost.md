@@ -1,12 +1,14 @@
 # Simulation cost
 
-A whole-circuit run simulates 2.63 us: 0.25 us of start-up from the operating point and the 128 output samples of the record. The circuit has about 800 PSP devices at transistor level, and a PSP device costs about 10 us of CPU for every Newton iteration, so a run costs about 8 ms an iteration. This note records where that time goes, what we tried to bring a run under the 10 CPU-minutes that the plan budgets, and what the sign-off run costs.
+A whole-circuit run simulates 2.63 us: 0.25 us of start-up from the operating point and the 128 output samples of the record. The circuit has 605 PSP devices at transistor level with the lean logic view, and with eight runs side by side a device costs about 14 us of CPU for every Newton iteration, so a run costs about 8 ms an iteration. This note records where that time goes, what we tried to bring a run under the 10 CPU-minutes that the plan budgets, and what the sign-off run costs.
 
 ## Where the time goes
 
 In the multitone run at tt (full logic view, extracted OTA, default tolerances) ngspice took 48,770 time points and 175,415 iterations. After the first 0.3 us there are 276 points in every half period of 18.5 ns. Three quarters of them fall in the first 2.5 ns of the half, in four bursts about 0.5 ns apart: the early phases going off, the delayed phases going off, the early phases coming on and the delayed phases coming on. Each burst holds 30 to 36 points. The falling edge of CLK54 in the middle of the half, where the sequencer's registers change the bank selects, adds 25 more. The 14 ns in which the OTAs settle take fewer than 20 points.
 
 The four bursts are the non-overlapping phases themselves, so they cannot be merged without changing the timing of the switches.
+
+A profile of a 0.2 us slice at tt (`rusage all` in the multitone deck) shows where a point's cost goes. Loading the devices took 88% of the transient time, and the PSP model's own code most of that, while factoring and solving the matrix took 6%. So the cost follows the number of MOS devices times the Newton iterations. ngspice also rejected 308 of 1,673 attempted time points. The rejections all come from the truncation error, since itl4 = 20 and itl4 = 40 gave the same counts to the point, so no step failed to converge.
 
 ## Tolerances
 
@@ -32,26 +34,37 @@ In the lean view the bridged lines switch 0 to 120 ps earlier than through their
 
 On a 0.4 us slice of the multitone deck at tt, run side by side, the lean view with the kit divider took 2.4% fewer iterations and 12% less CPU than the full view (209 s against 238 s). Moving gates into d_cosim saves little, because each bridge costs about as much as the inverter that it replaces, and the first circuit found the same. The divider is different, since its 34 MOS switch inside on both edges of CLK54. On a 0.35 us slice at tt, run side by side, the XSPICE divider took 7.5% fewer iterations and 13% less CPU than the kit divider (112 s against 129 s).
 
+The lines that rest high pass a 1 ps XSPICE inverter on their way to the bridges, so at first their ramps started 1 ps after those of the lines that rest low. Every dac_bridge ramp sets a breakpoint at its start and its end, and after a breakpoint ngspice restarts the time step at a tenth of the gap to the next one. Two ramps 1 ps apart therefore made it restart from 0.1 ps at both ends of each of the four bridge events in a half. The lines that rest low now pass a 1 ps buffer, so both groups ramp together. On a 0.33 us slice at tt the half period that starts at 245 ns took 233 accepted points instead of 247, and the whole multitone run at tt took 140,916 iterations against 145,631 in the CI before, 3.2% fewer. The multitone figures at tt moved by 0.02 mV (record_cm_drift) and otherwise by no more than one in their last printed digit.
+
 ## Whole-circuit runs
 
 The table gives each bench of the final CI run (`.ci/run` on a clean clone, 8 cores, with the lean view and the extracted OTA). The CPU figures are the cpu_s that each deck prints, taken with eight runs side by side. Points and iterations are ngspice's transient counts. ota_loop and cmref_loop are AC benches and have none.
 
 | Bench | Runs | CPU a run | Points a run | Iterations a run |
 |---|---|---|---|---|
-| multitone, 4 corners and 8 mismatch samples | 12 | 1191 to 1247 s (tt 1218 s) | 40,152 to 41,364 | 144,061 to 146,684 |
-| thd, 4 corners | 4 | 1203 to 1252 s | 40,737 to 42,438 | 147,259 to 149,912 |
-| taps, 8 taps at tt | 8 | 214 to 223 s | 6,555 to 6,744 | 23,146 to 23,819 |
-| startup, 4 corners | 4 | 385 to 411 s | 12,143 to 12,316 | 43,707 to 44,949 |
-| logic_phases, full view | 4 | 95 to 114 s | 5,199 to 5,495 | 15,243 to 16,271 |
-| cmref_loop | 4 | 208 to 365 s | | |
-| ota_loop | 4 | 57 to 71 s | | |
+| multitone, 4 corners and 8 mismatch samples | 12 | 1096 to 1190 s (tt 1170 s) | 39,266 to 40,300 | 140,066 to 144,553 |
+| thd, 4 corners | 4 | 1121 to 1163 s | 39,996 to 41,094 | 144,727 to 147,273 |
+| taps, 8 taps at tt | 8 | 151 to 167 s | 5,182 to 5,326 | 18,334 to 18,832 |
+| startup, 4 corners | 4 | 344 to 353 s | 11,911 to 12,057 | 43,121 to 44,559 |
+| logic_phases, full view | 4 | 84 to 100 s | 5,078 to 5,414 | 14,857 to 16,050 |
+| cmref_loop | 4 | 161 to 328 s | | |
+| ota_loop | 4 | 49 to 65 s | | |
 
-Against the first circuit's full view (1416 s, 48,770 points and 175,415 iterations for multitone at tt), the lean view with the XSPICE divider and the lines that rest high driven through the same bridge as the others takes 15% fewer points and 17% fewer iterations. The last change alone took about 10% of the points, because the two groups of bridged lines no longer switch 30 ps apart. A whole-circuit run still costs about 20 CPU-minutes at tt, twice the 10 CPU-minutes budgeted, and cpu_budget stays open in the pending list after the three recorded attempts above (chgtol=1e-13, chgtol=1e-12 and xtrtol=7).
+Against the first circuit's full view (1416 s, 48,770 points and 175,415 iterations for multitone at tt), the lean view with the XSPICE divider and both groups of bridged lines ramping together takes 19% fewer points and 20% fewer iterations. A whole-circuit run still costs about 19 CPU-minutes at tt, twice the 10 CPU-minutes budgeted, and cpu_budget stays open in the pending list after the three recorded attempts above (chgtol=1e-13, chgtol=1e-12 and xtrtol=7).
 
 ## Sign-off run
 
-The runs above add up to about 24,600 CPU-seconds. The final CI took 3669 s (61.2 minutes) on 8 cores: 3335 s for the specification runs of the filter, 250 s for the planted fault, which runs the eight taps again, and the rest for the tests and the build. The OTA's own configuration ran beside it on two cores and passed in about 5 minutes.
+The final CI took 3142 s (52.4 minutes) on 8 cores. The specification runs of the filter took 2942 s and the planted fault, which runs the eight taps again, 184 s. The build took 15 s, and the tests ran beside the sign-off runs and passed in 88 s. The OTA's own configuration ran beside them on two cores and passed in about 4 minutes. The filter's runs add up to about 24,000 CPU-seconds.
 
-That is 1.2 minutes over the 60 minutes budgeted, so ci_time stands in the pending list. A sign-off run of nearly the same circuit, two hours earlier on the same machine, took 55.5 minutes. Its multitone run at tt took 1109 s for 161,990 iterations (6.8 ms an iteration), and the final one 1218 s for 145,631 (8.4 ms), so the machine itself ran about 20% slower an iteration. With 16 whole-circuit runs on 8 cores the filter's runs come in two waves of about 20 minutes each, and every further 10% off a whole-circuit run takes about 4 minutes off CI.
+signoff starts the runs of a configuration in the order of its rows, with the specification's rows first, so the 16 whole-circuit runs come first and fill the 8 cores in two waves of about 20 minutes. The short benches follow, and the last of them sets the end. The CI before took 61.2 minutes. Four changes brought it under the 60 minutes budgeted.
 
-The planted fault and the tap rows run the taps bench sixteen times. In a scratch copy, taps with 8 DAC periods instead of 10 (the step at period 4, the run 0.43 us instead of 0.51 us) read every tap at tt within 0.006% of the figures above and took 19% less CPU, 173 to 181 s a run (`signoff sim signoff/nitfir2.toml taps --corner tt -j 8`). That would take about 1.5 minutes off CI. It is not in the design, because the full CI was not run again with it.
+| Change | Saving |
+|---|---|
+| taps with 8 DAC periods instead of 10, the step at period 4 and the run 0.43 us instead of 0.51 us | a tap run about 27% less CPU (151 to 167 s against 214 to 223 s), twice in CI |
+| both groups of bridged lines ramping at one instant (see Views) | 3% fewer iterations in a whole-circuit run |
+| the cmref rows ahead of the logic phase rows in the configuration | the cmref_loop runs, up to 328 s, no longer start last |
+| the tests beside the sign-off runs instead of ahead of them | the 88 s of the tests |
+
+Against the CI before, as the README gave it, THD moved by up to 0.2 dB (ff_cold), the startup error by up to 0.6 mV (ff_cold, 9.5 to 10.1 mV), the reset residue by up to 0.0007% (ss_cold, 0.0165 to 0.0158%), the record's common-mode drift by up to 0.05 mV and the phase gap by up to 0.004 ns. Every other figure moved by at most one in its last printed digit.
+
+The two CI runs before the last one took 55.5 and 61.2 minutes on the same machine. Their multitone runs at tt took 6.8 and 8.4 ms an iteration, so the machine's own speed moves CI by about 20%. The last run took 8.3 ms an iteration, about as slow as the slower of the two.
