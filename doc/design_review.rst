@@ -188,11 +188,13 @@ findings below were fixed in the plan and in the circuit.
      - Tolerances were tried and rejected, because they move the reset
        residue and THD by more than a tenth of their margins. The
        whole-circuit decks run a lean view of the logic, with the reset
-       synchroniser and the CLK54 divider in XSPICE. CI runs the OTA's
-       configuration beside the filter's. A run still takes about 20
-       CPU-minutes at tt, and the final CI took 61.2 minutes on 8 cores.
-     - cpu_s of every bench and the note Simulation cost. cpu_budget and
-       ci_time stay in the pending list.
+       synchroniser and the CLK54 divider in XSPICE, and both groups of
+       bridged lines ramp at one instant. The taps run 8 DAC periods, and
+       CI runs the tests and the OTA's configuration beside the filter's.
+       A run still takes about 19 CPU-minutes at tt, and the final CI took
+       48.4 minutes on 8 cores.
+     - cpu_s of every bench and the note Simulation cost. cpu_budget stays
+       in the pending list.
    * - C5
      - The worst of eight mismatch samples puts the 27 MHz offset tone at
        -41.7 dB against -40 dB, and nothing cancels the OTA offset.

@@ -42,29 +42,29 @@ The table gives each bench of the final CI run (`.ci/run` on a clean clone, 8 co
 
 | Bench | Runs | CPU a run | Points a run | Iterations a run |
 |---|---|---|---|---|
-| multitone, 4 corners and 8 mismatch samples | 12 | 1096 to 1190 s (tt 1170 s) | 39,266 to 40,300 | 140,066 to 144,553 |
-| thd, 4 corners | 4 | 1121 to 1163 s | 39,996 to 41,094 | 144,727 to 147,273 |
-| taps, 8 taps at tt | 8 | 151 to 167 s | 5,182 to 5,326 | 18,334 to 18,832 |
-| startup, 4 corners | 4 | 344 to 353 s | 11,911 to 12,057 | 43,121 to 44,559 |
-| logic_phases, full view | 4 | 84 to 100 s | 5,078 to 5,414 | 14,857 to 16,050 |
-| cmref_loop | 4 | 161 to 328 s | | |
-| ota_loop | 4 | 49 to 65 s | | |
+| multitone, 4 corners and 8 mismatch samples | 12 | 952 to 1195 s (tt 1162 s) | 39,266 to 40,300 | 140,066 to 144,553 |
+| thd, 4 corners | 4 | 1000 to 1019 s | 39,996 to 41,094 | 144,727 to 147,273 |
+| taps, 8 taps at tt | 8 | 117 to 128 s | 5,182 to 5,326 | 18,334 to 18,832 |
+| startup, 4 corners | 4 | 317 to 332 s | 11,911 to 12,057 | 43,121 to 44,559 |
+| logic_phases, full view | 4 | 61 to 97 s | 5,078 to 5,414 | 14,857 to 16,050 |
+| cmref_loop | 4 | 159 to 291 s | | |
+| ota_loop | 4 | 40 to 56 s | | |
 
-Against the first circuit's full view (1416 s, 48,770 points and 175,415 iterations for multitone at tt), the lean view with the XSPICE divider and both groups of bridged lines ramping together takes 19% fewer points and 20% fewer iterations. A whole-circuit run still costs about 19 CPU-minutes at tt, twice the 10 CPU-minutes budgeted, and cpu_budget stays open in the pending list after the three recorded attempts above (chgtol=1e-13, chgtol=1e-12 and xtrtol=7).
+Against the first circuit's full view (1416 s, 48,770 points and 175,415 iterations for multitone at tt), the lean view with the XSPICE divider and both groups of bridged lines ramping together takes 19% fewer points and 20% fewer iterations. A whole-circuit run still costs about 19 CPU-minutes at tt (1162 s for multitone), twice the 10 CPU-minutes budgeted, and cpu_budget stays open in the pending list after the three recorded attempts above (chgtol=1e-13, chgtol=1e-12 and xtrtol=7).
 
 ## Sign-off run
 
-The final CI took 3142 s (52.4 minutes) on 8 cores. The specification runs of the filter took 2942 s and the planted fault, which runs the eight taps again, 184 s. The build took 15 s, and the tests ran beside the sign-off runs and passed in 88 s. The OTA's own configuration ran beside them on two cores and passed in about 4 minutes. The filter's runs add up to about 24,000 CPU-seconds.
+The final CI took 2902 s (48.4 minutes) on 8 cores. The specification runs of the filter took 2729 s and the planted fault, which runs the eight taps again, 156 s. The build took 15 s, and the tests ran beside the sign-off runs and passed in 99 s. The OTA's own configuration ran beside them on two cores and passed in about 4 minutes. The filter's runs add up to about 22,000 CPU-seconds. A CI run of the same design an hour before, whose commit differed only in the name of an XSPICE model, took 52.4 minutes with the same figures, points and iterations.
 
-signoff starts the runs of a configuration in the order of its rows, with the specification's rows first, so the 16 whole-circuit runs come first and fill the 8 cores in two waves of about 20 minutes. The short benches follow, and the last of them sets the end. The CI before took 61.2 minutes. Four changes brought it under the 60 minutes budgeted.
+signoff starts the runs of a configuration in the order of its rows, with the specification's rows first, so the 16 whole-circuit runs come first and fill the 8 cores in two waves of about 20 minutes. The short benches follow, and the last of them sets the end. The CI before these changes took 61.2 minutes. Four changes brought it under the 60 minutes budgeted. The iterations are ngspice's counts, which do not depend on the machine's speed.
 
 | Change | Saving |
 |---|---|
-| taps with 8 DAC periods instead of 10, the step at period 4 and the run 0.43 us instead of 0.51 us | a tap run about 27% less CPU (151 to 167 s against 214 to 223 s), twice in CI |
+| taps with 8 DAC periods instead of 10, the step at period 4 and the run 0.43 us instead of 0.51 us | 18,334 to 18,832 iterations a tap run against 23,146 to 23,819, twice in CI |
 | both groups of bridged lines ramping at one instant (see Views) | 3% fewer iterations in a whole-circuit run |
-| the cmref rows ahead of the logic phase rows in the configuration | the cmref_loop runs, up to 328 s, no longer start last |
-| the tests beside the sign-off runs instead of ahead of them | the 88 s of the tests |
+| the cmref rows ahead of the logic phase rows in the configuration | the cmref_loop runs, up to 5.5 minutes, no longer start last |
+| the tests beside the sign-off runs instead of ahead of them | the minute and a half of the tests |
 
 Against the CI before, as the README gave it, THD moved by up to 0.2 dB (ff_cold), the startup error by up to 0.6 mV (ff_cold, 9.5 to 10.1 mV), the reset residue by up to 0.0007% (ss_cold, 0.0165 to 0.0158%), the record's common-mode drift by up to 0.05 mV and the phase gap by up to 0.004 ns. Every other figure moved by at most one in its last printed digit.
 
-The two CI runs before the last one took 55.5 and 61.2 minutes on the same machine. Their multitone runs at tt took 6.8 and 8.4 ms an iteration, so the machine's own speed moves CI by about 20%. The last run took 8.3 ms an iteration, about as slow as the slower of the two.
+The machine's own speed moves CI by about 20%. The two CI runs before these changes took 55.5 and 61.2 minutes, and their multitone runs at tt 6.8 and 8.4 ms an iteration. In the final run the multitone run at tt, in the first wave, took 8.2 ms an iteration, and the thd run at tt, in the second, 7.0 ms.
