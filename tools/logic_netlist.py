@@ -42,6 +42,10 @@ DIVIDER_DELAY = "210p"
 BRIDGE_SENSE = "10p"
 BRIDGE_EDGE = "60p"
 
+# The inverter that restores the outputs that rest high and the buffer on those that rest low
+# share one delay, so that both groups reach their bridges at the same instant.
+GATE_DELAY = "1p"
+
 
 def kit_cells(path):
     """Pin order and MOS count of every subcircuit in the kit's netlist."""
@@ -174,7 +178,7 @@ def wrapper(inputs, outputs, high, source):
         "    end",
         "",
         "    // The operating point sees every output of d_cosim at 0, so the outputs that",
-        "    // rest high in reset are sent inverted, and their bridge inverts them back.",
+        "    // rest high in reset are sent inverted, and a digital inverter turns them back.",
         f"    wire [{len(outputs) - 1}:0] q;",
         "",
         f"    {SEQUENCER} u_sequencer (",
@@ -365,8 +369,8 @@ def view(ports, vvp, analog_in, digital_in, digital_out, bridges, instances, ext
         "* mid-supply 30 ps before the plain one, which skewed the two gates of each CMFB switch.",
         "* The outputs that rest low pass a buffer of the same delay, so that both groups start their",
         "* ramps at one instant. Two ramps 1 ps apart made ngspice restart its time step from 0.1 ps.",
-        ".model nitfir2_invert d_inverter rise_delay=1p fall_delay=1p",
-        ".model nitfir2_align d_buffer rise_delay=1p fall_delay=1p",
+        f".model nitfir2_invert d_inverter rise_delay={GATE_DELAY} fall_delay={GATE_DELAY}",
+        f".model nitfir2_align d_buffer rise_delay={GATE_DELAY} fall_delay={GATE_DELAY}",
         *[f"Aalign_{node[2:]} {node} {aligned(node)} nitfir2_align" for node in low_digital],
         *wrap(["Asequencer_rest_low", "[", *[aligned(node) for node in low_digital], "]", "[", *low_analog, "]",
                "nitfir2_drive"]),
