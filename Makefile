@@ -13,6 +13,7 @@ FIRST_P1 := $(shell sed -n 's/^\.param first_p1=\([0-9.e-]*\).*/\1/p' bench/reco
 PERIODS := 72
 
 .PHONY: all build stimuli layout layout-picture multitone thd taps ota_loop startup test crossings offset-estimate clean
+.PHONY: model-figures model-spectrum model-thd-levels model-mismatch model-records
 
 all: multitone
 
@@ -89,6 +90,20 @@ crossings: build
 # 3-sigma estimate of the offset tone from the OTA's device mismatch, outside CI
 offset-estimate:
 	$(PYTHON) tools/offset/estimate.py --samples 200 --group-samples 60
+
+# The Python model's figures at one corner, and its long records outside CI, which replace their
+# own sections of doc/model_records.md. Each needs PARAMETERS, the parameter set of one corner.
+MODEL_RECORDS := doc/model_records.md
+
+model-figures: $(STIMULUS)/multitone.spice $(STIMULUS)/thd.spice
+	@test -n "$(PARAMETERS)" || { echo "PARAMETERS is not set (a parameter set of one corner, JSON)"; exit 1; }
+	$(PYTHON) model/nitfir2_model.py $(PARAMETERS)
+
+model-spectrum model-thd-levels model-mismatch: model-%: $(STIMULUS)/multitone.spice $(STIMULUS)/thd.spice
+	@test -n "$(PARAMETERS)" || { echo "PARAMETERS is not set (a parameter set of one corner, JSON)"; exit 1; }
+	$(PYTHON) model/records.py $* $(PARAMETERS) --out $(MODEL_RECORDS) --command "make $@ PARAMETERS=$(PARAMETERS)"
+
+model-records: model-spectrum model-thd-levels model-mismatch
 
 clean:
 	rm -rf build

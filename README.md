@@ -68,7 +68,7 @@ Two commands do everything on a fresh machine:
 - `make` builds the logic and the stimuli and runs the multitone bench at the typical corner, printing its figures.
 - `make test` is what CI runs (through `.ci/run`, which also installs the Python packages): the project's own tests and `signoff run` on both configurations in `signoff/`, all side by side.
 
-Other targets run one bench at tt (`make thd`, `make taps`, `make ota_loop`, `make startup`), draw and extract the OTA (`make layout`, `make layout-picture`), run the crossings (`make crossings`) and estimate the offset tone (`make offset-estimate`).
+Other targets run one bench at tt (`make thd`, `make taps`, `make ota_loop`, `make startup`), draw and extract the OTA (`make layout`, `make layout-picture`), run the crossings (`make crossings`), estimate the offset tone (`make offset-estimate`), print the Python model's figures for a parameter set of one corner (`make model-figures PARAMETERS=path`) and run its long records (`make model-records PARAMETERS=path`, the note Model of the two paths).
 
 ## Repository
 
@@ -78,6 +78,7 @@ Other targets run one bench at tt (`make thd`, `make taps`, `make ota_loop`, `ma
 | `rtl/` | the logic in SystemVerilog, its Icarus bench and the build of its SPICE view |
 | `bench/` | the ngspice decks |
 | `measure/` | stimuli and spectrum measurements |
+| `model/` | the Python model of the two paths, its noise estimate and its long records |
 | `layout/` | the OTA's layout script, its extraction set-up and the finger merge |
 | `crossings/` | the crossing configuration, outside CI |
 | `tools/` | filter design (with the coefficient file it writes), gm/ID sweeps, the logic netlister |
