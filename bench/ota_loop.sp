@@ -117,13 +117,8 @@ Xj2 out 0 cap_cmim w=4u l=4u
 Xj3 out 0 cap_cmim w=4u l=4u
 .ends bench_muxopen
 
-* DC-only hold of node at ref
-.subckt bench_hold node ref
-eerr err 0 vol='v(ref) - v(node)'
-rlp err lp 1e6
-clp lp 0 1e-3
-ghold 0 node lp 0 1e-3
-.ends bench_hold
+* DC-only hold of node at ref, shared with the model's block decks
+.include hold.spice
 
 * one path: bias, OTA with CMR low and CMRB high, references through their source impedances,
 * loop-break probes, feedback capacitors and the configuration's taps and output load

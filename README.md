@@ -47,7 +47,7 @@ The OTA is also signed off alone (`signoff run signoff/ota.toml`, in the same CI
 
 The crossings of the corners (fast and hot at 1.08 V, passives against transistors, and the DAC updating 3 and 5 ns after DACCLK) are run by `make crossings` outside CI. Every row is met there too, and the note Crossings has the figures.
 
-A whole-circuit run takes about 19 CPU-minutes at tt, and the final CI took 48.4 minutes on 8 cores, within the 60 budgeted. The note Simulation cost has the details. The noise row (a model estimate), the model's agreement and the logic's flow rows have no bench yet. The notes in `doc/failures/` explain each design failure, and the Design review keeps the reviews of the plan and of the circuit.
+A whole-circuit run takes about 19 CPU-minutes at tt, and the final CI took 48.4 minutes on 8 cores, within the 60 budgeted. The note Simulation cost has the details. The model bench runs its block decks at each corner (the note Model block runs), but the Python model that turns them into the noise estimate is not in yet, so the noise row and the model's agreement are not measured. The logic's flow rows have no bench yet. The notes in `doc/failures/` explain each design failure, and the Design review keeps the reviews of the plan and of the circuit.
 
 ## Tools
 
