@@ -40,6 +40,8 @@ def main():
     for name, value in figures.items():
         if name not in parameters:
             print(f"{name} = {value:.6g}")
+    # a size for a row's lone maximum, since the residue itself takes either sign
+    print(f"reset_residue_pct = {100 * abs(parameters['reset_residue']):.4g}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"blocks_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
 
