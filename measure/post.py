@@ -15,6 +15,7 @@ import spectra
 from spectra import MeasurementError
 
 REPOSITORY = Path(__file__).resolve().parents[1]
+sys.path.append(str(REPOSITORY / "model"))
 START_UP = 0.25e-6
 OUTPUTS = ["v(outp)", "v(outn)"]
 PATH_OUTPUTS = ["v(xdut.aoutp)", "v(xdut.aoutn)", "v(xdut.boutp)", "v(xdut.boutn)"]
@@ -152,6 +153,10 @@ def measure(bench, output, stimulus):
         figures["record_cm_drift_mv"] = 1e3 * max(abs(common_mode[-2] - common_mode[0]),
                                                   abs(common_mode[-1] - common_mode[1]))
         figures["reset_residue_pct"] = reset_residue_pct(Path(output).with_name("paths.txt"), instants)
+        if not os.environ.get("SIGNOFF_SEED"):
+            model = model_image_rejection_db(x_record, Path(output).with_name("model_blocks"))
+            figures["model_image_rejection_db"] = model
+            figures["model_ir_delta_db"] = agreement_db(model, figures["image_rejection_db"])
 
     return checked_figures(figures)
 
@@ -170,6 +175,57 @@ def reset_residue_pct(path, instants):
     residue_a = np.interp(instants[1::2], time, path_a)
     residue_b = np.interp(instants[0::2], time, path_b)
     return 100 * max(np.abs(residue_a).max(), np.abs(residue_b).max()) / spectra.FULL_SCALE
+
+
+# Model agreement
+
+def model_image_rejection_db(x, folder):
+    """The model's image rejection for the same DAC samples, with its parameters from block runs
+    made now at this run's corner.
+
+    A mismatch sample is left out, because the model's agreement is judged at the corners and
+    the block runs would draw their own mismatch."""
+    import blocks
+    import nitfir2_model
+
+    needed = {name: os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")}
+    if missing := [name for name, value in needed.items() if not value]:
+        raise MeasurementError(f"{', '.join(missing)} not set, so the model's block runs have no corner")
+    header = Path(needed["SIGNOFF_HEADER"])
+    if not header.is_file():
+        header = header_of_run(Path(needed["SIGNOFF_NETLIST"]).with_name("run.sp"), folder / "header.spice")
+    try:
+        parameters, _ = blocks.run_blocks(folder, header, needed["SIGNOFF_NETLIST"], needed["SIGNOFF_CORNER"])
+        parameters = nitfir2_model.parameter_set.load(dict(parameters, source="block runs at this corner"))
+    except (blocks.BlockError, nitfir2_model.parameter_set.ParameterError, OSError) as error:
+        raise MeasurementError(f"model block runs: {error}")
+    _, predicted = nitfir2_model.predict_multitone(x, parameters)
+    return predicted["image_rejection_db"]
+
+
+def header_of_run(deck, header):
+    """The models, corner and parameters of a run, copied from the head of its own deck.
+
+    signoff names header.spice in a post's SIGNOFF_HEADER but writes that file only for command
+    benches, so for a deck's post we take the lines that signoff put ahead of the cells."""
+    if not deck.is_file():
+        raise MeasurementError(f"{deck}: missing, so the run's corner is unknown")
+    lines = deck.read_text().splitlines()
+    if ".include cells.spice" not in lines:
+        raise MeasurementError(f"{deck}: no '.include cells.spice', so its header can't be told apart")
+    head = lines[1:lines.index(".include cells.spice")]
+    if not any(line.startswith(".temp ") for line in head) or not any(line.startswith(".lib ") for line in head):
+        raise MeasurementError(f"{deck}: its head holds no .temp or no .lib, so it is not a run's header")
+    header.parent.mkdir(parents=True, exist_ok=True)
+    header.write_text("\n".join(lines[:1] + head) + "\n")
+    return header
+
+
+def agreement_db(model, transistors):
+    """Size of the model's image rejection minus the transistors'."""
+    if not (math.isfinite(model) and math.isfinite(transistors)):
+        raise MeasurementError(f"image rejection of {model} dB (model) against {transistors} dB (transistors)")
+    return abs(model - transistors)
 
 
 def checked_figures(figures):

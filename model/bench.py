@@ -11,6 +11,8 @@ REPOSITORY = HERE.parent
 sys.path[:0] = [str(HERE), str(REPOSITORY / "measure")]
 
 import blocks  # noqa: E402
+import nitfir2_model  # noqa: E402
+import noise  # noqa: E402
 import spectra  # noqa: E402
 from post import read_stimulus  # noqa: E402
 from spectra import MeasurementError  # noqa: E402
@@ -45,27 +47,41 @@ def main():
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"blocks_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
 
-    # The model is a separate module. Without it the bench fails, so that no row reads a
-    # figure that the model did not make.
     try:
-        import nitfir2_model
-    except ModuleNotFoundError as error:
-        sys.exit(f"model: the Python model is missing ({error}), so there is no noise_uvrms")
-
-    try:
-        noise = float(nitfir2_model.noise_uvrms(parameters))
-        _, _, _, x = read_stimulus(STIMULUS, "multitone")
-        predicted = spectra.multitone_figures(x, nitfir2_model.predict_multitone(x, parameters), spectra.design_taps())
-    except MeasurementError as error:
+        x = read_stimulus(STIMULUS, "multitone")[3]
+        figures = model_figures(x, parameters)
+    except (MeasurementError, nitfir2_model.parameter_set.ParameterError) as error:
         sys.exit(f"model: {error}")
-    if not noise > 0:
-        sys.exit(f"model: the model gives a noise of {noise!r} uVrms")
-    if bad := [name for name, value in predicted.items() if not math.isfinite(value)]:
-        sys.exit(f"model: the model's prediction gives {', '.join(bad)} that are not finite")
-    print(f"noise_uvrms = {noise:.4g}")
-    for name, value in predicted.items():
+    for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 
+
+def model_figures(x, parameters):
+    """The noise estimate and the model's predictions of the multitone figures with nominal capacitors."""
+    parameters = nitfir2_model.parameter_set.load(dict(parameters, source="block runs at this corner"))
+    estimate = noise.noise_estimate(parameters, nitfir2_model.TAP_UNITS, nitfir2_model.FEEDBACK_UNITS)
+    figures = {f"noise_{name}_uvrms": value for name, value in estimate.items() if name != "total"}
+    figures["noise_uvrms"] = estimate["total"]
+
+    # Nominal capacitors and no offset leave the 27 MHz tone at zero, so it is not predicted here
+    _, predicted = nitfir2_model.predict_multitone(x, parameters)
+    del predicted["offset_tone_db"]
+    figures |= predicted
+    figures["passband_worst_db"] = worst_deviation(predicted)
+
+    if bad := [name for name, value in figures.items() if not math.isfinite(value)]:
+        raise MeasurementError(f"the model gives {', '.join(bad)} that are not finite")
+    if not figures["noise_uvrms"] > 0:
+        raise MeasurementError(f"the model gives a noise of {figures['noise_uvrms']!r} uVrms")
+    return figures
+
+
+def worst_deviation(figures):
+    """The passband deviation of largest size, as a size."""
+    deviations = [value for name, value in figures.items() if name.startswith("passband_dev_")]
+    if len(deviations) != len(spectra.PASSBAND_BINS):
+        raise MeasurementError(f"{len(deviations)} passband deviations, expected {len(spectra.PASSBAND_BINS)}")
+    return max(abs(value) for value in deviations)
 
 if __name__ == "__main__":
     main()

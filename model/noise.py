@@ -1,4 +1,4 @@
-"""In-band output noise, an estimate from kT/C and the OTA's .noise runs, not a noise simulation."""
+"""In-band output noise, an estimate from kT/C and the block runs' .noise, not a noise simulation."""
 
 import math
 
@@ -11,65 +11,48 @@ PATH_RATE = 27e6
 IN_BAND_SHARE = BAND_EDGE / PATH_RATE
 
 
-# kT/C, referred to the differential output of one sample
+# kT/C of the taps' sampling, referred to the differential output of one sample
 #
 # Each side of a tap of C samples a charge of variance kT C when its top plate opens. In transfer
 # the bottom plates are shorted, so the tap delivers Q = C_P C_N / (C_P + C_N) (q_P / C_P - q_N / C_N)
 # = (q_P - q_N) / 2 on each side, var(Q) = kT C / 2, and the differential output moves by 2 Q / CF:
 #     2 kT C / CF^2 a tap, 2 kT C_T / CF^2 for the taps C_T of one transfer (28 units a side).
-# The transfer switches add their own kT/C on the same capacitors, at most as much again when the
-# loop is faster than the switches, so the transfer phase counts share x 2 kT C_T / CF^2.
-# CF keeps a charge of variance kT CF on each side when the summing-node switches open: 2 kT / CF.
+# At 398.15 K with 24.6 fF units that is (66.5 uV)^2 in band. With CF's own 2 kT / CF it gives the
+# 90 uV of kT/C in the architecture's noise budget.
 #
-# Check against the budget: at 398.15 K with 24.6 fF units the taps' sampling and CF's reset give
-#     2 kT / C_u x (28 / 576 + 1 / 24) = 4.03e-8 V^2, x 5.5 / 27 = (90.7 uV)^2,
-# the 90 uV of the budget, which counts each capacitor once. The transfer phase at its bound adds
-#     2 kT / C_u x 28 / 576 x 5.5 / 27 = (66.5 uV)^2, for 112 uV of kT/C in all.
+# The sampling phase is the only one computed here. The two .noise runs hold every device of their
+# phase: the transfer run the OTA, the transfer switches, the bottom-plate short and the
+# multiplexer, and the reset run the OTA, the summing-node switches and the output short. So the
+# transfer switches' kT/C, CF's kT/C at reset and the multiplexer's thermal noise are inside them.
 
 def ktc_tap_sampling_v2(temperature, tap_capacitance, feedback_capacitance):
     return 2 * BOLTZMANN * temperature * tap_capacitance / feedback_capacitance ** 2
 
 
-def ktc_tap_transfer_v2(temperature, tap_capacitance, feedback_capacitance, share):
-    return share * ktc_tap_sampling_v2(temperature, tap_capacitance, feedback_capacitance)
-
-
-def ktc_feedback_reset_v2(temperature, feedback_capacitance):
+def ktc_feedback_v2(temperature, feedback_capacitance):
+    """CF's kT/C on its own, printed beside the reset run as a reference and not added."""
     return 2 * BOLTZMANN * temperature / feedback_capacitance
-
-
-def multiplexer_in_band_v2(temperature, resistance):
-    """While its path drives the load, each switch's 4kTR reaches the output with almost no filtering
-    in band, since 1 pF is 29 kohm at 5.5 MHz. This noise is continuous, not sampled."""
-    return 2 * 4 * BOLTZMANN * temperature * resistance * BAND_EDGE
 
 
 def noise_parts_v2(parameters, tap_units, feedback_units):
     """In-band power of each contribution (V^2). The .noise figures are per sample, over all
-    frequencies: transfer_noise_v2 is the OTA's noise in transfer, reset_noise_v2 the OTA's noise
-    frozen on CF at the end of reset. reset_noise_v2 should come from the OTA's devices alone, since
-    CF's own kT/C is counted here."""
+    frequencies: transfer_noise_v2 at the output pins in transfer, reset_noise_v2 across CF at the
+    end of reset, where it is frozen and reaches the next output one for one."""
     temperature = parameters["temperature_k"]
     unit = parameters["unit_capacitance_f"]
-    taps = tap_units * unit
-    feedback = feedback_units * unit
-
     sampled = {
-        "ktc_tap_sampling": ktc_tap_sampling_v2(temperature, taps, feedback),
-        "ktc_tap_transfer": ktc_tap_transfer_v2(temperature, taps, feedback, parameters["transfer_ktc_share"]),
-        "ktc_feedback_reset": ktc_feedback_reset_v2(temperature, feedback),
-        "ota_transfer": parameters["transfer_noise_v2"],
-        "ota_frozen_at_reset": parameters["reset_noise_v2"],
+        "ktc_tap_sampling": ktc_tap_sampling_v2(temperature, tap_units * unit, feedback_units * unit),
+        "transfer": parameters["transfer_noise_v2"],
+        "frozen_at_reset": parameters["reset_noise_v2"],
     }
-    parts = {name: IN_BAND_SHARE * power for name, power in sampled.items()}
-    parts["multiplexer_thermal"] = multiplexer_in_band_v2(temperature, parameters["mux_resistance_ohm"])
-    return parts
+    return {name: IN_BAND_SHARE * power for name, power in sampled.items()}
 
 
 def noise_estimate(parameters, tap_units, feedback_units):
-    """Each part and the total in band, in uV rms."""
+    """Each part and the total in band, in uV rms, with CF's kT/C alone as a reference."""
     parts = noise_parts_v2(parameters, tap_units, feedback_units)
     figures = {name: 1e6 * math.sqrt(power) for name, power in parts.items()}
-    figures["ktc"] = 1e6 * math.sqrt(sum(power for name, power in parts.items() if name.startswith("ktc_")))
     figures["total"] = 1e6 * math.sqrt(sum(parts.values()))
+    reference = ktc_feedback_v2(parameters["temperature_k"], feedback_units * parameters["unit_capacitance_f"])
+    figures["ktc_feedback_reference"] = 1e6 * math.sqrt(IN_BAND_SHARE * reference)
     return figures

@@ -45,12 +45,7 @@ REQUIRED = {
     "ota_offset_sigma_v": "non-negative",
 }
 
-OPTIONAL = {
-    # Share of the transfer switches' kT/C that reaches the output. 1 is the bound for a loop much
-    # faster than the switches; a .noise run of the transfer configuration with its switches
-    # would give the real share.
-    "transfer_ktc_share": 1.0,
-}
+OPTIONAL = {}
 
 # Where the values come from, printed with every figure
 SOURCE_DEFAULT = "not stated"

@@ -231,8 +231,8 @@ def test_waveform_outside_its_window_fails():
 
 def test_noise_total_is_the_root_sum_square_of_its_parts():
     figures = noise.noise_estimate(budget(), model.TAP_UNITS, model.FEEDBACK_UNITS)
-    parts = [value for name, value in figures.items() if name not in ("total", "ktc")]
-    assert len(parts) == 6
+    parts = [value for name, value in figures.items() if name not in ("total", "ktc_feedback_reference")]
+    assert len(parts) == 3
     assert figures["total"] == pytest.approx(math.sqrt(sum(value ** 2 for value in parts)), rel=1e-12)
 
 
@@ -246,9 +246,11 @@ def test_ktc_scales_as_temperature_over_capacitance():
 
 
 def test_ktc_of_sampling_and_cf_is_the_budget_figure():
-    # 2 kT / 24.6 fF x (28 / 576 + 1 / 24) x 5.5 / 27 at 125 C is (90.7 uV)^2, the budget's 90 uV
-    figures = noise.noise_estimate(budget(transfer_ktc_share=0.0), model.TAP_UNITS, model.FEEDBACK_UNITS)
-    assert figures["ktc"] == pytest.approx(90.66, abs=0.05)
+    # 2 kT / 24.6 fF x 28 / 576 x 5.5 / 27 at 125 C is (66.5 uV)^2, and with CF's 2 kT / CF it is
+    # (90.7 uV)^2, the budget's 90 uV
+    figures = noise.noise_estimate(budget(), model.TAP_UNITS, model.FEEDBACK_UNITS)
+    assert figures["ktc_tap_sampling"] == pytest.approx(66.5, abs=0.05)
+    assert math.hypot(figures["ktc_tap_sampling"], figures["ktc_feedback_reference"]) == pytest.approx(90.66, abs=0.05)
     assert noise.IN_BAND_SHARE == pytest.approx(5.5 / 27)
 
 
@@ -256,7 +258,7 @@ def test_ota_noise_enters_with_the_in_band_share():
     # (95 uV)^2 in band needs 9.025e-9 / (5.5 / 27) of sampled white noise
     figures = noise.noise_estimate(budget(transfer_noise_v2=9.025e-9 * 27 / 5.5), model.TAP_UNITS,
                                    model.FEEDBACK_UNITS)
-    assert figures["ota_transfer"] == pytest.approx(95.0, rel=1e-9)
+    assert figures["transfer"] == pytest.approx(95.0, rel=1e-9)
 
 
 # Parameter sets
@@ -265,7 +267,6 @@ def test_budget_set_loads_with_its_source():
     parameters = parameter_set.load(BUDGET)
     assert parameters["corner"] == "ss_hot"
     assert "not block runs" in parameters["source"]
-    assert parameters["transfer_ktc_share"] == 1.0
 
 
 @pytest.mark.parametrize("case, message", [

@@ -359,7 +359,12 @@ def multitone_run(tmp_path, offset=0.0, **options):
     # The worst change lies in the record, a larger one in the half before it
     changes = {2 * first_period + 40: 0.7e-3, 2 * first_period: 0.9e-3}
     write_output(tmp_path / "output.txt", record, y, changes, **options)
-    return run_post("multitone", stimulus_path, dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    return run_post("multitone", stimulus_path, sample_environment(tmp_path))
+
+
+def sample_environment(folder):
+    # A mismatch sample's seed, under which the post makes no block runs for the model's agreement
+    return dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_SEED="1")
 
 
 @pytest.mark.parametrize("header", [True, False])
@@ -379,6 +384,14 @@ def test_post_multitone_known_answer(tmp_path, header):
     assert figures["record_cm_start_mv"] == pytest.approx(0.0, abs=1e-3)
     assert figures["record_cm_drift_mv"] == pytest.approx(0.0, abs=1e-3)
     assert figures["reset_residue_pct"] == pytest.approx(0.0025, abs=1e-4)
+
+
+def test_post_multitone_at_a_corner_needs_the_model_block_runs(tmp_path):
+    multitone_run(tmp_path)
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    result = run_post("multitone", tmp_path / "multitone.json", dict(environment, SIGNOFF_DIR=str(tmp_path)))
+    assert result.returncode != 0
+    assert "model's block runs have no corner" in result.stderr
 
 
 @pytest.mark.parametrize("drift", [3e-3, -6e-3])
@@ -410,7 +423,7 @@ def test_post_reset_residue_takes_the_worst_path(tmp_path, worst_path):
     if worst_path == "b":
         residue_a[start + 20], residue_b[start + 31] = -0.1e-3, 0.2e-3
     write_paths(tmp_path / "paths.txt", record, residue_a, residue_b)
-    figures = figures_of(run_post("multitone", stimulus_path, dict(os.environ, SIGNOFF_DIR=str(tmp_path))))
+    figures = figures_of(run_post("multitone", stimulus_path, sample_environment(tmp_path)))
     assert figures["reset_residue_pct"] == pytest.approx(0.05, abs=1e-4)
 
 
@@ -420,7 +433,7 @@ def test_post_reset_residue_at_the_end_of_the_reset(tmp_path):
     first_period = post.first_record_period(FIRST_P1, record["half_period_s"])
     write_output(tmp_path / "output.txt", record, np.zeros(128), {})
     write_paths(tmp_path / "paths.txt", record, {2 * (first_period + 1) + 40: -0.4e-3}, {})
-    figures = figures_of(run_post("multitone", stimulus_path, dict(os.environ, SIGNOFF_DIR=str(tmp_path))))
+    figures = figures_of(run_post("multitone", stimulus_path, sample_environment(tmp_path)))
     assert figures["reset_residue_pct"] == pytest.approx(0.1, abs=1e-4)
 
 
@@ -435,7 +448,7 @@ def test_post_fails_without_the_path_outputs(tmp_path, case):
         paths.write_text((CASES / "output_columns.txt").read_text())
     else:
         paths.write_text("\n".join(paths.read_text().splitlines()[:300]) + "\n")
-    assert_fails(run_post("multitone", stimulus_path, dict(os.environ, SIGNOFF_DIR=str(tmp_path))))
+    assert_fails(run_post("multitone", stimulus_path, sample_environment(tmp_path)))
 
 
 def test_post_offset_tone_known_answer(tmp_path):
@@ -482,7 +495,7 @@ def test_post_fails_without_run_folder(tmp_path):
 def test_post_fails_on_garbled_output(tmp_path):
     _, stimulus_path = write_stimulus(tmp_path, "multitone")
     (tmp_path / "output.txt").write_text((CASES / "output_text.txt").read_text())
-    assert_fails(run_post("multitone", stimulus_path, dict(os.environ, SIGNOFF_DIR=str(tmp_path))))
+    assert_fails(run_post("multitone", stimulus_path, sample_environment(tmp_path)))
 
 
 def test_short_output_fails(tmp_path):

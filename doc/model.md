@@ -27,7 +27,6 @@ A parameter set is a JSON object with the keys below, in SI units. The model ref
 | reset_noise_v2 | differential output noise power of the OTA frozen on CF at the end of reset |
 | capacitor_sigma | relative sigma of one unit, 0.25% from the kit's cap_cmim coefficient |
 | ota_offset_sigma_v | input offset sigma of one OTA |
-| transfer_ktc_share | share of the transfer switches' kT/C that reaches the output (optional, 1 by default, the bound) |
 
 The set in `tests/cases/model_parameters_budget.json` holds hand values from the architecture's budgets at ss_hot (gm 3 mS, 60 dB, 60 deg, 500 ohm, 0.02% residue, the noise budget's 95 uV and 100 uV), not block runs. The tests use it.
 
@@ -48,9 +47,15 @@ Each transfer starts with the OTA output at zero, where the output short held it
 
 ## Noise estimate
 
-The noise is an estimate from kT/C and the OTA's .noise runs, not a noise simulation. Each path delivers one sample a period with noise independent of the last, so the two paths interleaved to 54 MS/s are white over 0 to 27 MHz and 5.5/27 of each sampled power lies in band. The parts are the taps' kT/C in sampling and in transfer, each 2 kT C_T / CF^2 at the output with C_T the 28 units of one transfer, CF's kT/C frozen when its reset ends (2 kT / CF), the OTA in transfer, the OTA frozen on CF at the end of reset, and the multiplexer switch's 4kTR, which the output carries in band without sampling.
+The noise is an estimate from kT/C and the block runs' .noise, not a noise simulation. Each path delivers one sample a period with noise independent of the last, so the two paths interleaved to 54 MS/s are white over 0 to 27 MHz and 5.5/27 of each sampled power lies in band. There are three parts:
 
-With the budget's 24.6 fF units at 125 C, the taps' sampling and CF's reset give 90.7 uV, which is the 90 uV of the architecture's noise budget. That budget counts each capacitor once. The transfer phase adds up to 66.5 uV more, so the model's kT/C is 112 uV at its bound and its total 178 uV (`make model-figures PARAMETERS=tests/cases/model_parameters_budget.json`, model with the hand values above), against the budget's 165 uV and the 250 uV allowed. reset_noise_v2 should hold the OTA's devices only, since CF's own kT/C is counted apart.
+| Part | Source |
+|---|---|
+| Taps' kT/C at sampling | computed, 2 kT C_T / CF^2 at the output with C_T the 28 units of one transfer |
+| Transfer | .noise of the transfer configuration at the output pins, every device in it (OTA, transfer switches, bottom-plate short, multiplexer) |
+| Frozen at reset | .noise of the differential voltage across CF in the reset configuration, every device in it (OTA, summing-node switches, output short) |
+
+The transfer switches' kT/C, CF's kT/C at reset and the multiplexer's thermal noise are therefore inside the two .noise runs and are not added again. CF's kT/C on its own (2 kT / CF) is printed beside them as a reference. With 24.6 fF units at 125 C the taps' sampling gives 66.5 uV in band, and with CF's kT/C that is the 90 uV of kT/C in the architecture's noise budget.
 
 ## Long records
 
