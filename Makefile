@@ -13,7 +13,7 @@ FIRST_P1 := $(shell sed -n 's/^\.param first_p1=\([0-9.e-]*\).*/\1/p' bench/reco
 PERIODS := 72
 
 .PHONY: all build stimuli layout layout-picture multitone thd taps ota_loop startup test crossings offset-estimate clean
-.PHONY: model-figures model-spectrum model-thd-levels model-mismatch model-records
+.PHONY: model-figures model-spectrum model-thd-levels model-mismatch model-records datasheet-plots
 
 all: multitone
 
@@ -92,18 +92,29 @@ offset-estimate:
 	$(PYTHON) tools/offset/estimate.py --samples 200 --group-samples 60
 
 # The Python model's figures at one corner, and its long records outside CI, which replace their
-# own sections of doc/model_records.md. Each needs PARAMETERS, the parameter set of one corner.
+# own sections of doc/model_records.md. PARAMETERS is the parameter set of one corner, by default
+# the one that the model bench's block runs make at tt.
 MODEL_RECORDS := doc/model_records.md
+MODEL_RUN := build/model
+PARAMETERS ?= $(MODEL_RUN)/spec/model/tt/blocks/parameters.json
 
-model-figures: $(STIMULUS)/multitone.spice $(STIMULUS)/thd.spice
-	@test -n "$(PARAMETERS)" || { echo "PARAMETERS is not set (a parameter set of one corner, JSON)"; exit 1; }
+$(MODEL_RUN)/spec/model/tt/blocks/parameters.json: build
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 -j 1 --out $(MODEL_RUN)
+
+model-figures: $(PARAMETERS) $(STIMULUS)/multitone.spice $(STIMULUS)/thd.spice
 	$(PYTHON) model/nitfir2_model.py $(PARAMETERS)
 
-model-spectrum model-thd-levels model-mismatch: model-%: $(STIMULUS)/multitone.spice $(STIMULUS)/thd.spice
-	@test -n "$(PARAMETERS)" || { echo "PARAMETERS is not set (a parameter set of one corner, JSON)"; exit 1; }
+model-spectrum model-thd-levels model-mismatch: model-%: $(PARAMETERS) $(STIMULUS)/multitone.spice $(STIMULUS)/thd.spice
 	$(PYTHON) model/records.py $* $(PARAMETERS) --out $(MODEL_RECORDS) --command "make $@ PARAMETERS=$(PARAMETERS)"
 
 model-records: model-spectrum model-thd-levels model-mismatch
+
+# The datasheet's plots in doc/datasheet/, which are committed, from the run folders of a sign-off
+# run of nitfir2 (by default the last one, which `make test` leaves in build/signoff/nitfir2)
+SIGNOFF_RUN ?= build/signoff/nitfir2
+
+datasheet-plots: stimuli
+	$(PYTHON) tools/datasheet_plots.py --run $(SIGNOFF_RUN) --stimulus $(STIMULUS) --out doc/datasheet
 
 clean:
 	rm -rf build

@@ -146,7 +146,8 @@ def run_blocks(folder, header, netlist, corner, jobs=1):
             figures |= found
     checks(figures, kelvin)
     found = parameters(figures, corner, kelvin)
-    (folder / "parameters.json").write_text(json.dumps(found, indent=1) + "\n")
+    written = dict(found, source=f"block runs of the model bench's decks at {corner}")
+    (folder / "parameters.json").write_text(json.dumps(written, indent=1) + "\n")
     return found, figures
 
 
