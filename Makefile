@@ -12,7 +12,7 @@ KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 FIRST_P1 := $(shell sed -n 's/^\.param first_p1=\([0-9.e-]*\).*/\1/p' bench/record.spice)
 PERIODS := 72
 
-.PHONY: all build stimuli layout layout-picture multitone thd taps ota_loop startup test crossings offset-estimate clean
+.PHONY: all build stimuli layout layout-picture multitone thd taps ota_loop startup flow test crossings offset-estimate clean
 
 all: multitone
 
@@ -49,6 +49,11 @@ layout-picture: $(LAYOUT)/ota.gds layout/plot.py
 # One bench at the typical corner, with its figures
 multitone thd taps ota_loop startup: build
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0
+
+# The logic through the kit's stock OpenROAD flow to detailed routing, timed at the
+# slow and fast corners. It works in build/flow, or in the run folder under signoff.
+flow: $(LOGIC_DIR)/nitfir2_logic.json
+	$(PYTHON) flow/run.py --rtl $<
 
 # What CI runs: the project's tests and every configuration signed off, side by side. The tests
 # take about a minute in temporary folders, so they run beside the sign-off runs rather than
