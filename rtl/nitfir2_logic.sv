@@ -44,7 +44,7 @@ module nitfir2_logic (
     wire        reset_meta_n, reset_sync_n;
     wire        h, h_n, divide;
     wire        hd1, hd1_n, hd1_r;
-    wire        hd2, hd2_n1, hd2_p1, hd2_n2, hd2_p2, hd2_n3, hd2_p3, hd2_n4, hd2_p4;
+    wire        hd2_d, hd2, hd2_n1, hd2_p1, hd2_n2, hd2_p2, hd2_n3, hd2_p3, hd2_n4, hd2_p4;
     wire        hd3, hd3_n;
     wire        p1_early_sample_n, p1_early_transfer_n, p1_delayed_n;
     wire        p2_early_sample_n, p2_early_transfer_n, p2_delayed_n;
@@ -63,15 +63,19 @@ module nitfir2_logic (
     sg13g2_dfrbp_1 u_divider (.Q(h), .Q_N(h_n), .CLK(CLK54), .D(divide), .RESET_B(reset_sync_n));
     sg13g2_buf_4   u_dacclk  (.X(DACCLK), .A(h));
 
-    // Delay line. The gap between halves is the second step, one delay cell and
+    // Delay line. The gap between halves is the second step, two delay cells and
     // nine inverters, from hd1 (end of a delayed phase) to hd2_n4 and hd2_p4
     // (start of the next early phase). P2's phases take the inverted taps, which
     // come one inverter late, so P1's early phase waits for hd2_p4, one inverter
     // after hd2_n4, and both gaps come out equal.
-    sg13g2_dlygate4sd3_1 u_delay1 (.X(hd1), .A(h));
-    sg13g2_inv_1         u_hd1_n  (.Y(hd1_n), .A(hd1));
-    sg13g2_inv_1         u_hd1_r  (.Y(hd1_r), .A(hd1_n));
-    sg13g2_dlygate4sd3_1 u_delay2 (.X(hd2), .A(hd1_r));
+    // The second delay cell covers the drivers. The delayed phase leaves through
+    // three stages and the early phase through one, which takes about 0.2 ns of
+    // the gap at the switches at the fast corner.
+    sg13g2_dlygate4sd3_1 u_delay1  (.X(hd1), .A(h));
+    sg13g2_inv_1         u_hd1_n   (.Y(hd1_n), .A(hd1));
+    sg13g2_inv_1         u_hd1_r   (.Y(hd1_r), .A(hd1_n));
+    sg13g2_dlygate4sd3_1 u_delay2  (.X(hd2_d), .A(hd1_r));
+    sg13g2_dlygate4sd2_1 u_delay2b (.X(hd2), .A(hd2_d));
     sg13g2_inv_1         u_hd2_n1 (.Y(hd2_n1), .A(hd2));
     sg13g2_inv_1         u_hd2_p1 (.Y(hd2_p1), .A(hd2_n1));
     sg13g2_inv_1         u_hd2_n2 (.Y(hd2_n2), .A(hd2_p1));

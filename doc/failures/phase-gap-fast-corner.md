@@ -10,4 +10,8 @@ The gap is d, one delay cell and nine inverters, and the two lines reach it thro
 
 ## Fix
 
-Not made yet. A lengthened second step was tried in a scratch copy: an sg13g2_dlygate4sd2_1 after u_delay2, with `make flow`. The worst gap slack became 0.028 ns at the fast corner and 0.446 ns at the slow one, hold stayed at 0.125 ns and CLK54 to SE_B at 1.17 ns. The architecture allows the gap to grow to 1.2 ns at the slow corners, and the logic phases bench read 0.756 ns at ss_hot, so the extra cell, about 0.26 ns there by Liberty, stays within it. The change moves every analog run's edges, so it waits for a decision on the delay line and a new logic phases run at every corner.
+A second delay cell (sg13g2_dlygate4sd2_1, u_delay2b) now follows u_delay2, so the second step of the delay line is longer by about 0.1 ns at the fast corner and 0.26 ns at the slow one. The flow then reads a worst setup and data-check slack of +0.028 ns at the fast corner and a hold slack of 0.125 ns (`signoff sim signoff/nitfir2.toml flow --corner tt --samples 0 -j 1`). At transistor level the logic phases bench reads a shortest gap of 0.423 ns at ff_cold and a largest of 1.041 ns at ss_hot, within the 1.2 ns that the slow corners allow, and CLK54 to path B's top plate is unchanged at 0.255 to 0.560 ns (`signoff sim signoff/nitfir2.toml logic_phases --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4`).
+
+Every phase of a half now starts later by the added delay, so each sampling, transfer and reset window is shorter by that much. The whole-circuit figures at every corner come from the sign-off run with this change.
+
+The planted fault `tests/faults/gap_cell_left_out.patch` takes the added cell out again, and the flow's data checks must catch it.
