@@ -28,8 +28,10 @@ First review
        divider flop, phase gates and drivers run at transistor level in the
        corner runs. The flow holds CLK54 to path B's top-plate gates under
        2 ns at slow with a 5% derate.
-     - multitone image_rejection at ss_hot and ss_cold. The flow's slack and
-       the DAC-delay crossing (1 to 5 ns at ss_hot) do not exist yet.
+     - multitone image_rejection at ss_hot and ss_cold, the flow's max delay
+       from CLK54 to SE_B in logic_setup, and the DAC-delay crossing with the
+       update 3 and 5 ns after DACCLK at ss_cold and ss_hot (the note
+       Crossings). The crossing does not sweep down to 1 ns.
    * - 2
      - At ss_cold a 2 kohm multiplexer into 1 pF adds a 2 ns pole outside the
        loop. Its resistance changes with the output level, so the residue is
@@ -54,9 +56,10 @@ First review
      - serious
      - Two-flop reset synchroniser on CLK54, P1 on the fourth rising edge after
        the synchronised release, DACCLK as the DAC's update clock.
-     - The whole-circuit benches start from a release between two clock edges.
-       The logic bench that sweeps the release across one CLK54 period and the
-       flow's constraint on RST_N do not exist yet.
+     - The logic bench sweeps the release across one CLK54 period, and the
+       flow times RST_N's recovery and removal at both synchroniser flops
+       (logic_setup and logic_hold). The planted one-flop synchroniser is
+       caught by the logic bench.
    * - 5
      - With 270 analog and 750 logic devices at transistor level a corner run
        takes 12 to 19 CPU-minutes and CI overruns its 30 minutes.
@@ -78,7 +81,8 @@ First review
      - minor
      - The model adds a .noise run of the reset configuration, and gm times
        the output-short resistance stays at 6 or less.
-     - The model's noise row. The model does not exist yet.
+     - The noise row, from the model bench's .noise run of the reset
+       configuration. That part is the largest at ss_cold (201 uV of 231 uV).
    * - 8
      - Test mode with a one-unit tap or no tap raises the feedback factor from
        0.39 to about 0.7, and 60 degrees of margin becomes about 40.
@@ -200,7 +204,8 @@ findings below were fixed in the plan and in the circuit.
        -41.7 dB against -40 dB, and nothing cancels the OTA offset.
      - minor
      - An estimate at 3 sigma from the OTA's device mismatch gives -35.7 dB
-       (the note Offset tone). Offset cancellation is not built.
+       (the note Offset tone), and 1000 draws of the model -34.0 dB (the note
+       Model records). Offset cancellation is not built.
      - offset_tone_mismatch in eight samples, the estimate, and the
        offset_cancellation item in the pending list.
    * - C6
@@ -214,8 +219,11 @@ findings below were fixed in the plan and in the circuit.
        differentially and 35 to 45 mV in common mode for about 2 ns. No
        figure sees it.
      - minor
-     - The datasheet and the model carry it (not built yet).
-     - The datasheet waveform and the model.
+     - The datasheet shows the output around a switching instant at ss_cold,
+       and the model carries the step from a block run.
+     - The datasheet's waveform and the model's mux_step_v. The block run
+       holds the path side with ideal sources and reads 57 to 71 mV, so the
+       model overstates the step.
    * - C8
      - The bench DAC was timed from CLK54, not from DACCLK.
      - minor

@@ -58,8 +58,9 @@ The project needs these tools, which the machine image provides:
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 | ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` | every bench |
 | Yosys with read_slang, Icarus Verilog | the logic's SPICE view and its bench |
+| OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` | the logic's flow, routed and timed at the slow and fast corners |
 | KLayout with the kit's PCells, Magic and Netgen | the OTA's layout, its extraction, DRC and LVS |
-| Python 3 with numpy, scipy, gdstk and pytest | filter design, stimuli, layout, measurements and tests (installed from `requirements.txt`) |
+| Python 3 with numpy, scipy, gdstk, matplotlib and pytest | filter design, stimuli, layout, the model, measurements, the datasheet's plots and tests (installed from `requirements.txt`) |
 
 ## Set-up
 
@@ -68,7 +69,7 @@ Two commands do everything on a fresh machine:
 - `make` builds the logic and the stimuli and runs the multitone bench at the typical corner, printing its figures.
 - `make test` is what CI runs (through `.ci/run`, which also installs the Python packages): the project's own tests and `signoff run` on both configurations in `signoff/`, all side by side.
 
-Other targets run one bench at tt (`make thd`, `make taps`, `make ota_loop`, `make startup`), draw and extract the OTA (`make layout`, `make layout-picture`), run the crossings (`make crossings`), estimate the offset tone (`make offset-estimate`), print the Python model's figures for a parameter set of one corner (`make model-figures PARAMETERS=path`) and run its long records (`make model-records PARAMETERS=path`, the note Model of the two paths).
+Other targets run one bench at tt (`make thd`, `make taps`, `make ota_loop`, `make startup`), run the logic's flow (`make flow`), draw and extract the OTA (`make layout`, `make layout-picture`), run the crossings (`make crossings`), estimate the offset tone (`make offset-estimate`), print the Python model's figures for the block runs at tt (`make model-figures`), run its long records (`make model-records`, the note Model records) and draw the datasheet's plots from the last sign-off run (`make datasheet-plots`).
 
 ## Repository
 
@@ -76,14 +77,15 @@ Other targets run one bench at tt (`make thd`, `make taps`, `make ota_loop`, `ma
 |---|---|
 | `spice/` | one leaf cell a file, the hierarchy (`path.spice`, `nitfir2.spice`), and estimated wire loads in `spice/wires/` |
 | `rtl/` | the logic in SystemVerilog, its Icarus bench and the build of its SPICE view |
-| `bench/` | the ngspice decks |
+| `bench/` | the ngspice decks, with the model's block decks in `bench/model/` |
 | `measure/` | stimuli and spectrum measurements |
-| `model/` | the Python model of the two paths, its noise estimate and its long records |
+| `model/` | the Python model of the two paths, its noise estimate, its long records, and the block runs and bench that give its parameters |
+| `flow/` | the logic's OpenROAD flow: configuration, constraints and the script that runs and times it |
 | `layout/` | the OTA's layout script, its extraction set-up and the finger merge |
 | `crossings/` | the crossing configuration, outside CI |
-| `tools/` | filter design (with the coefficient file it writes), gm/ID sweeps, the logic netlister |
+| `tools/` | filter design (with the coefficient file it writes), gm/ID sweeps, the logic netlister, the datasheet's plots |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table, design notes and failure notes |
+| `doc/` | the datasheet, the design review table, design notes and failure notes |
 | `tests/` | unit tests, their cases and the planted faults |
 
 ## Open items
