@@ -44,6 +44,7 @@ def main():
             print(f"{name} = {value:.6g}")
     # a size for a row's lone maximum, since the residue itself takes either sign
     print(f"reset_residue_pct = {100 * abs(parameters['reset_residue']):.4g}")
+    print(f"transfer_gain_db = {20 * math.log10(figures['transfer_gain']):.4g}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"blocks_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
 

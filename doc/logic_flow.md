@@ -40,18 +40,18 @@ A line turns on as it rises, and a complement line (SDB, XDB, RDB, MXB, CK1B, CK
 
 ## Results
 
-From `signoff sim signoff/nitfir2.toml flow --corner tt --samples 0 -j 1`, on the routed layout with OpenRCX parasitics and the kit's Liberty. Three runs of the same design and constraints, two of them this command and one `make flow`, gave the same figures and took 139 to 200 s wall and 181 to 257 CPU-seconds on 2 cores, with the machine under varying load.
+From `signoff sim signoff/nitfir2.toml flow --corner tt --samples 0 -j 1`, on the routed layout with OpenRCX parasitics and the kit's Liberty, with the second delay cell in the delay line. The flow takes about 2.5 to 3.5 minutes of wall time on 2 cores, depending on the machine's load.
 
 | Slack (ns) | slow | fast |
 |---|---|---|
-| setup, worst of all max checks | 0.189 | -0.081 |
-| hold, worst of all min checks | 0.298 | 0.126 |
-| gaps, worst data check | 0.189 | -0.081 |
-| CLK54 to SE_B, max delay | 0.861 | 1.476 |
-| registers and recovery | 4.304 | 5.055 |
-| registers and removal, hold | 0.298 | 0.126 |
+| setup, worst of all max checks | 0.446 | 0.028 |
+| hold, worst of all min checks | 0.296 | 0.125 |
+| gaps, worst data check | 0.446 | 0.028 |
+| CLK54 to SE_B, max delay | 0.828 | 1.461 |
+| registers and recovery | 4.345 | 5.068 |
+| registers and removal, hold | 0.296 | 0.125 |
 
-The router finished with no violation. The worst gap at both corners is from path A's input switches going off (SD_A, the delayed phase of P1) to path B's top plates coming on (SE_B, the early phase of P2). At the fast corner it is 0.169 ns with the derate, against 0.25 ns, so logic_setup is missed. The note Phase gap at the fast corner has the cause and a candidate fix. CLK54 reaches SE_B in 1.14 ns at the slow corner with the derate, within the 2 ns.
+The router finished with no violation. The worst gap at both corners is from path A's input switches going off (SD_A, the delayed phase of P1) to path B's top plates coming on (SE_B, the early phase of P2). Before the second delay cell was added, this gap was 0.169 ns at the fast corner with the derate, against 0.25 ns, and logic_setup read -0.081 ns. The note Phase gap at the fast corner has the cause and the fix, and the planted fault `tests/faults/gap_cell_left_out.patch` takes the cell out again, which the flow reads as -0.081 ns. CLK54 reaches SE_B in 1.17 ns at the slow corner with the derate, within the 2 ns.
 
 ## Not covered
 
