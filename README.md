@@ -17,37 +17,56 @@ Two paths share the work as a double-sampled polyphase pair. Path A computes the
 
 ## Results
 
-Every figure below comes from transistors simulated in ngspice through `signoff`, with the OTA extracted from its drawn layout (capacitance only) and the other blocks from their schematics with estimated wire loads. The corner and mismatch figures come from the sign-off run of the final CI (`.ci/run` on a clean clone, which runs `signoff run signoff/nitfir2.toml`). Limits are the specification's, and the rows marked (own) are the project's own.
+The figures below come from the sign-off run of the final CI (`.ci/run` on a clean clone, which runs `signoff run` on both configurations in `signoff/`). The whole-circuit figures come from transistors simulated in ngspice, with the OTA extracted from its drawn layout (capacitance only) and the other blocks from their schematics with estimated wire loads. The model's figures come from the Python model with its parameters from block runs made at the same corner in the same run, and the logic's from the kit's OpenROAD flow. Limits are the specification's, and the rows marked (own) are the project's own. The datasheet (`doc/datasheet.md`) explains the design and has the plots.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| Passband deviation at 0.42 MHz | within 0.3 dB | -0.037 dB | -0.057 dB | -0.040 dB | -0.038 dB |
-| Passband deviation at 2.11 MHz | within 0.3 dB | -0.037 dB | -0.057 dB | -0.042 dB | -0.038 dB |
-| Passband deviation at 4.22 MHz | within 0.3 dB | -0.038 dB | -0.058 dB | -0.044 dB | -0.039 dB |
-| Passband deviation at 5.48 MHz | within 0.3 dB | -0.039 dB | -0.059 dB | -0.049 dB | -0.039 dB |
-| Image rejection, 4.22 MHz against 22.78 MHz | 40 dB or more | 55.5 dB | 55.3 dB | 56.9 dB | 55.9 dB |
-| Function error, 128 samples against the quantised design | -30 dB or less (-40 dB at tt) | -47.3 dB | -43.5 dB | -45.7 dB | -47.1 dB |
-| THD at 2.11 MHz, 0.8 Vpp differential | -50 dB or less | -81.0 dB | -80.4 dB | -67.0 dB | -79.4 dB |
-| Output common mode 1 us after power-up | 20 mV or less | 5.2 mV | 3.5 mV | 0.6 mV | 10.1 mV |
-| OTA differential phase margin, worst configuration | 60 deg or more | 69.7 deg | 75.3 deg | 65.8 deg | 63.3 deg |
-| OTA common-mode phase margin, worst configuration | 45 deg or more | 81.8 deg | 83.5 deg | 90.3 deg | 80.0 deg |
-| VCMO buffer phase margin (own) | 60 deg or more | 70.5 deg | 72.8 deg | 91.2 deg | 67.4 deg |
-| VCMI buffer phase margin (own) | 60 deg or more | 78.3 deg | 75.5 deg | 85.6 deg | 79.9 deg |
-| VCMO error in reset at 150 uA (own) | 5 mV or less | 0.84 mV | 0.53 mV | 0.47 mV | 1.06 mV |
-| Reset residue (own) | 0.02% or less | 0.0102% | 0.0049% | 0.0158% | 0.0046% |
-| Output common-mode drift over the record (own) | 5 mV or less | 0.52 mV | 1.58 mV | 2.18 mV | 1.31 mV |
-| Shortest phase gap, full logic view (own) | 0.25 ns or more | 0.497 ns | 0.756 ns | 0.682 ns | 0.301 ns |
-| CLK54 to path B top plate, full logic view (own) | 2 ns or less | 0.366 ns | 0.544 ns | 0.560 ns | 0.255 ns |
-| Supply power at 1.2 V and 27 C | 6 mW or less | 3.73 mW | | | |
-| Tap read in test mode, worst of eight | within 1.5% of the largest tap | 0.45% | | | |
+nitfir2 ends in SIGNOFF OPEN. Every row is met except the project's own offset tone row in one mismatch sample, which stands in `signoff/pending`. The OTA's own configuration ends in SIGNOFF PASS.
 
-Every row in the table is met. In the eight fixed-seed mismatch samples at tt the image rejection is 54.9 to 56.8 dB (limit 40 dB), and the 27 MHz tone that the two paths' offsets make is -40.2 to -54.9 dB against full scale (limit -40 dB, own). That tone is close to its limit because nothing cancels the OTA offset, and an estimate from the OTA's device mismatch puts it at -35.7 dB at 3 sigma (the note Offset tone). The same offsets give the mismatch samples function errors of -29.7 to -40.1 dB. The logic bench in Icarus reports no failure and no unknown output at RTL and on the synthesised gates. signoff notes that two operating points converged only by ngspice's transient fallback, startup at ff_cold and logic_phases at ss_cold. Both decks hold RST_N low at the start, which clears every register, the startup deck starts from zero supplies, and both figures are taken many clock periods later.
+| Row | Source | Limit | tt | ss_hot | ss_cold | ff_cold | Verdict |
+|---|---|---|---|---|---|---|---|
+| Passband deviation at 0.42 MHz | transistors | within 0.3 dB | -0.038 dB | -0.059 dB | -0.042 dB | -0.038 dB | met |
+| Passband deviation at 2.11 MHz | transistors | within 0.3 dB | -0.038 dB | -0.059 dB | -0.044 dB | -0.038 dB | met |
+| Passband deviation at 4.22 MHz | transistors | within 0.3 dB | -0.039 dB | -0.060 dB | -0.046 dB | -0.039 dB | met |
+| Passband deviation at 5.48 MHz | transistors | within 0.3 dB | -0.039 dB | -0.061 dB | -0.051 dB | -0.040 dB | met |
+| Image rejection, 4.22 MHz against 22.78 MHz | transistors | 40 dB or more (50 dB stretch) | 55.5 dB | 55.4 dB | 56.2 dB | 55.9 dB | met, stretch met |
+| Function error, 128 samples against the quantised design | transistors | -30 dB or less (-40 dB at tt) | -47.1 dB | -43.2 dB | -45.4 dB | -47.1 dB | met |
+| THD at 2.11 MHz, 0.8 Vpp differential | transistors | -50 dB or less (-60 dB stretch) | -80.3 dB | -80.4 dB | -67.5 dB | -79.9 dB | met, stretch met |
+| Integrated output noise, 0 to 5.5 MHz | model estimate from .noise plus kT/C | 250 uVrms or less | 170.9 uV | 204.7 uV | 231.0 uV | 162.3 uV | met |
+| Model image rejection minus the transistors' | model and transistors | 3 dB or less | 0.58 dB | 0.71 dB | 0.08 dB | 0.20 dB | met |
+| Output common mode 1 us after power-up | transistors | 20 mV or less | 5.2 mV | 3.5 mV | 0.7 mV | 10.1 mV | met |
+| OTA differential phase margin, worst configuration | extracted OTA | 60 deg or more | 69.7 deg | 75.3 deg | 65.8 deg | 63.3 deg | met |
+| OTA common-mode phase margin, worst configuration | extracted OTA | 45 deg or more | 81.8 deg | 83.5 deg | 90.3 deg | 80.0 deg | met |
+| VCMO buffer phase margin (own) | transistors | 60 deg or more | 70.5 deg | 72.8 deg | 91.2 deg | 67.4 deg | met |
+| VCMI buffer phase margin (own) | transistors | 60 deg or more | 78.3 deg | 75.5 deg | 85.6 deg | 79.9 deg | met |
+| VCMO error in reset at 150 uA (own) | transistors | 5 mV or less | 0.84 mV | 0.53 mV | 0.47 mV | 1.06 mV | met |
+| Reset residue (own) | transistors | 0.02% or less | 0.0095% | 0.0123% | 0.0130% | 0.0036% | met |
+| Output common-mode drift over the record (own) | transistors | 5 mV or less | 0.52 mV | 1.57 mV | 2.22 mV | 1.31 mV | met |
+| Shortest phase gap, full logic view (own) | transistors | 0.25 ns or more | 0.678 ns | 1.041 ns | 0.942 ns | 0.423 ns | met |
+| CLK54 to path B top plate, full logic view (own) | transistors | 2 ns or less | 0.366 ns | 0.544 ns | 0.560 ns | 0.255 ns | met |
+| Model passband, largest deviation (own) | model | within 0.3 dB | 0.014 dB | 0.028 dB | 0.010 dB | 0.009 dB | met |
+| Model image rejection (own) | model | 40 dB or more | 56.1 dB | 56.1 dB | 56.1 dB | 56.1 dB | met |
+| Model function error (own) | model | -30 dB or less | -56.2 dB | -50.0 dB | -59.1 dB | -59.4 dB | met |
+| Path DC gain of the model's block run (own) | transistors, block run | within 0.3 dB | -0.017 dB | -0.029 dB | -0.011 dB | -0.013 dB | met |
+| Reset residue of the model's block run (own) | transistors, block run | 0.02% or less | 0.0013% | 0.0048% | 0.0064% | 0.0024% | met |
+| Supply power at 1.2 V and 27 C | transistors | 6 mW or less | 3.73 mW | | | | met |
+| Tap read in test mode, worst of eight | transistors | within 1.5% of the largest tap | 0.46% | | | | met |
 
-The OTA is also signed off alone (`signoff run signoff/ota.toml`, in the same CI run): DRC with no error, LVS matched, and the differential phase margin on the extracted netlist the same as above at all four corners. Its layout is 63.6 by 109.4 um (6958 um2), shown in `doc/ota_layout.png`.
+| Row | Source | Limit | Figure | Verdict |
+|---|---|---|---|---|
+| Image rejection in each of eight mismatch samples at tt | transistors | 40 dB or more | 54.7 to 55.9 dB | met |
+| 27 MHz offset tone in each of eight mismatch samples at tt (own) | transistors | -40 dB or less | -57.9 to -39.0 dB | missed in sample 6, pending |
+| Logic bench failures, RTL and synthesised gates | Icarus | 0 | 0 | met |
+| Outputs unknown after reset | Icarus | 0 | 0 | met |
+| Routing violations after detailed routing | OpenROAD | 0 | 0 | met |
+| Worst setup and data-check slack, slow and fast, 5% derate | OpenROAD | 0 ns or more | 0.028 ns | met |
+| Worst hold slack, slow and fast, 5% derate | OpenROAD | 0 ns or more | 0.125 ns | met |
+| Planted faults: uncrossed tap, narrow reset switch, one-flop synchroniser, gap cell left out | signoff faults | each caught | 4 of 4 | met |
+| OTA alone: DRC, LVS and phase margin on the extracted netlist | `signoff run signoff/ota.toml` | clean, matched, 60 deg or more | as above | met, with its planted layout fault caught |
 
-The crossings of the corners (fast and hot at 1.08 V, passives against transistors, and the DAC updating 3 and 5 ns after DACCLK) are run by `make crossings` outside CI. Every row is met there too, and the note Crossings has the figures.
+The 27 MHz tone that the two paths' offsets make misses the project's own -40 dB in mismatch sample 6 (-39.0 dB), because nothing cancels the OTA offset. The model puts it at -34.0 dB at 3 sigma over 1000 draws (the note Model records), so the row needs offset cancellation, which stands in the pending list. The same offsets give the mismatch samples function errors of -29.7 to -41.7 dB, which no row holds. signoff notes that the operating point of startup at ff_cold converged only by ngspice's transient fallback. That deck starts from zero supplies with RST_N low, which clears every register, and the figure is taken many clock periods later.
 
-A whole-circuit run takes about 19 CPU-minutes at tt, and the final CI took 48.4 minutes on 8 cores, within the 60 budgeted. The note Simulation cost has the details. The model bench runs its block decks at each corner (the note Model block runs), but the Python model that turns them into the noise estimate is not in yet, so the noise row and the model's agreement are not measured. The logic's flow rows have no bench yet. The notes in `doc/failures/` explain each design failure, and the Design review keeps the reviews of the plan and of the circuit.
+The OTA's layout is 63.6 by 109.4 um (6958 um2), shown in `doc/ota_layout.png`. The crossings of the corners (fast and hot at 1.08 V, passives against transistors, and the DAC updating 3 and 5 ns after DACCLK) are run by `make crossings` outside CI. Every row was met there before the delay line got its second delay cell, and the note Crossings has the figures. They have not been run again since.
+
+A whole-circuit run takes about 19 CPU-minutes at tt, against the 10 budgeted, and the item cpu_budget stands in the pending list. The last full CI run took 63.6 minutes on 8 cores, over the 60 budgeted, because the tap fault's eight runs got two cores. That fault is now aimed at the model bench, which is expected to bring CI to about 57 minutes. The note Simulation cost has the details and the cost of each bench. The notes in `doc/failures/` explain each design failure, and the Design review keeps the reviews of the plan and of the circuit.
 
 ## Tools
 

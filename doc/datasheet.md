@@ -48,33 +48,34 @@ Every figure in this table comes from the sign-off run of the final CI (`.ci/run
 
 | Row | Source | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| Passband deviation at 0.42 MHz | transistors | within 0.3 dB | -0.037 dB | -0.057 dB | -0.040 dB | -0.038 dB |
-| Passband deviation at 2.11 MHz | transistors | within 0.3 dB | -0.037 dB | -0.057 dB | -0.042 dB | -0.038 dB |
-| Passband deviation at 4.22 MHz | transistors | within 0.3 dB | -0.038 dB | -0.058 dB | -0.044 dB | -0.039 dB |
-| Passband deviation at 5.48 MHz | transistors | within 0.3 dB | -0.039 dB | -0.059 dB | -0.049 dB | -0.039 dB |
-| Image rejection, 4.22 MHz against 22.78 MHz | transistors | 40 dB or more | 55.5 dB | 55.3 dB | 56.9 dB | 55.9 dB |
-| Function error against the quantised design | transistors | -30 dB or less (-40 dB at tt) | -47.3 dB | -43.5 dB | -45.7 dB | -47.1 dB |
-| THD at 2.11 MHz, 0.8 Vpp differential | transistors | -50 dB or less | -81.0 dB | -80.4 dB | -67.0 dB | -79.4 dB |
+| Passband deviation at 0.42 MHz | transistors | within 0.3 dB | -0.038 dB | -0.059 dB | -0.042 dB | -0.038 dB |
+| Passband deviation at 2.11 MHz | transistors | within 0.3 dB | -0.038 dB | -0.059 dB | -0.044 dB | -0.038 dB |
+| Passband deviation at 4.22 MHz | transistors | within 0.3 dB | -0.039 dB | -0.060 dB | -0.046 dB | -0.039 dB |
+| Passband deviation at 5.48 MHz | transistors | within 0.3 dB | -0.039 dB | -0.061 dB | -0.051 dB | -0.040 dB |
+| Image rejection, 4.22 MHz against 22.78 MHz | transistors | 40 dB or more | 55.5 dB | 55.4 dB | 56.2 dB | 55.9 dB |
+| Function error against the quantised design | transistors | -30 dB or less (-40 dB at tt) | -47.1 dB | -43.2 dB | -45.4 dB | -47.1 dB |
+| THD at 2.11 MHz, 0.8 Vpp differential | transistors | -50 dB or less | -80.3 dB | -80.4 dB | -67.5 dB | -79.9 dB |
 | Integrated output noise, 0 to 5.5 MHz | model estimate | 250 uVrms or less | 170.9 uV | 204.7 uV | 231.0 uV | 162.3 uV |
-| Model image rejection minus the transistors' | model and transistors | 3 dB or less | 0.62 dB | 0.82 dB | 0.74 dB | 0.16 dB |
+| Model image rejection minus the transistors' | model and transistors | 3 dB or less | 0.58 dB | 0.71 dB | 0.08 dB | 0.20 dB |
 | Supply power at 1.2 V and 27 C | transistors | 6 mW or less | 3.73 mW | | | |
-| Tap read in test mode, worst of eight | transistors | within 1.5% of the largest tap | 0.45% | | | |
+| Tap read in test mode, worst of eight | transistors | within 1.5% of the largest tap | 0.46% | | | |
 | OTA differential phase margin, worst configuration | extracted OTA | 60 deg or more | 69.7 deg | 75.3 deg | 65.8 deg | 63.3 deg |
 | OTA common-mode phase margin, worst configuration | extracted OTA | 45 deg or more | 81.8 deg | 83.5 deg | 90.3 deg | 80.0 deg |
-| Output common mode 1 us after power-up | transistors | 20 mV or less | 5.2 mV | 3.5 mV | 0.6 mV | 10.1 mV |
+| Output common mode 1 us after power-up | transistors | 20 mV or less | 5.2 mV | 3.5 mV | 0.7 mV | 10.1 mV |
 | VCMO buffer phase margin (own) | transistors | 60 deg or more | 70.5 deg | 72.8 deg | 91.2 deg | 67.4 deg |
 | VCMI buffer phase margin (own) | transistors | 60 deg or more | 78.3 deg | 75.5 deg | 85.6 deg | 79.9 deg |
 | VCMO error in reset at 150 uA (own) | transistors | 5 mV or less | 0.84 mV | 0.53 mV | 0.47 mV | 1.06 mV |
-| Reset residue in the whole circuit (own) | transistors | 0.02% or less | 0.0102% | 0.0049% | 0.0158% | 0.0046% |
-| Output common-mode drift over the record (own) | transistors | 5 mV or less | 0.52 mV | 1.58 mV | 2.18 mV | 1.31 mV |
-| Shortest phase gap, full logic view (own) | transistors | 0.25 ns or more | 0.497 ns | 0.756 ns | 0.682 ns | 0.301 ns |
+| Reset residue in the whole circuit (own) | transistors | 0.02% or less | 0.0095% | 0.0123% | 0.0130% | 0.0036% |
+| Output common-mode drift over the record (own) | transistors | 5 mV or less | 0.52 mV | 1.57 mV | 2.22 mV | 1.31 mV |
+| Shortest phase gap, full logic view (own) | transistors | 0.25 ns or more | 0.678 ns | 1.041 ns | 0.942 ns | 0.423 ns |
 | CLK54 to path B top plate, full logic view (own) | transistors | 2 ns or less | 0.366 ns | 0.544 ns | 0.560 ns | 0.255 ns |
 | Model passband, largest deviation (own) | model | within 0.3 dB | 0.014 dB | 0.028 dB | 0.010 dB | 0.009 dB |
 | Model image rejection (own) | model | 40 dB or more | 56.1 dB | 56.1 dB | 56.1 dB | 56.1 dB |
 | Model function error (own) | model | -30 dB or less | -56.2 dB | -50.0 dB | -59.1 dB | -59.4 dB |
+| Path DC gain of the block run (own) | transistors, block run | within 0.3 dB | -0.017 dB | -0.029 dB | -0.011 dB | -0.013 dB |
 | Reset residue of the block run (own) | transistors, block run | 0.02% or less | 0.0013% | 0.0048% | 0.0064% | 0.0024% |
 
-The stretch rows are met as well: image rejection is above 50 dB and THD below -60 dB at every corner. The THD at ss_cold is the worst, and its spectrum is shown below.
+The stretch rows are met as well: image rejection is above 50 dB and THD below -60 dB at every corner. The THD at ss_cold is the worst, and its spectrum is shown below. The power row is the thd run's supply power at tt.
 
 ## Mismatch
 
@@ -82,11 +83,11 @@ The sign-off run also simulates the whole circuit in eight fixed-seed mismatch s
 
 | Figure | Limit | Range over the eight samples |
 |---|---|---|
-| Image rejection | 40 dB or more | 54.9 to 56.8 dB |
-| 27 MHz offset tone against 0.4 V (own) | -40 dB or less | -54.9 to -40.2 dB |
-| Function error | no row | -40.1 to -29.7 dB |
+| Image rejection | 40 dB or more | 54.7 to 55.9 dB |
+| 27 MHz offset tone against 0.4 V (own) | -40 dB or less | -57.9 to -39.0 dB, missed in sample 6 |
+| Function error | no row | -41.7 to -29.7 dB |
 
-The two paths have their own OTA, and the difference of the two offsets makes a tone at half the output rate (27 MHz). Nothing cancels the OTA offset yet, so this tone sits close to the project's own -40 dB limit in sample 7. The model puts it at -34.0 dB at 3 sigma over 1000 draws (the note Model records, parameters from the block runs at tt), and the note Offset tone has the transistor-level estimate of -35.7 dB. Offset cancellation stands in the pending list. The same offsets give the samples their function errors, whose DC part a transmit I channel sees as carrier leakage.
+The two paths have their own OTA, and the difference of the two offsets makes a tone at half the output rate (27 MHz). Nothing cancels the OTA offset yet, so this tone misses the project's own -40 dB limit in sample 6 (-39.0 dB), and that row stands in the pending list. The model puts it at -34.0 dB at 3 sigma over 1000 draws (the note Model records, parameters from the block runs at tt), and the note Offset tone has the transistor-level estimate of -35.7 dB. Offset cancellation stands in the pending list. The same offsets give the samples their function errors, whose DC part a transmit I channel sees as carrier leakage.
 
 ## Crossings
 
@@ -116,13 +117,27 @@ The noise is an estimate from .noise plus kT/C, since ngspice has no periodic no
 
 At ss_cold the noise frozen on CF dominates. The OTA stays active while its outputs are shorted, so its noise reaches CF amplified by about gm times the output short's resistance, which is largest at ss_cold. The design review's finding 7 predicted this part. The total is within 19 uV of the 250 uV limit there.
 
-The model's image rejection is 56.1 dB at every corner, because its two paths are the same cells with nominal capacitors. The transistors read 55.3 to 56.9 dB, and the difference (0.16 to 0.82 dB) comes from the small timing differences between the paths that the model does not carry. The model also reads 0.02 to 0.04 dB less droop than the transistors.
+The model's image rejection is 56.1 dB at every corner, because its two paths are the same cells with nominal capacitors and so differ in nothing. The transistors read 55.4 to 56.2 dB, 0.08 to 0.71 dB away. Their two paths are not exactly alike, since path B's switches take other gates and wires than path A's, and we have not separated that difference further. The model also reads 0.02 to 0.04 dB less droop than the transistors.
 
 Records too long for CI come from the model with the block-run parameters of tt (`make model-records`, the note Model records): a 4096-sample spectrum with a spur-free range of 75 dB in a mismatch draw, THD against level, and 1000 mismatch draws with image rejection of 54.6 dB at worst.
 
+## Logic
+
+The logic is checked in three ways. The self-checking bench runs in Icarus at RTL and on the synthesised gates against its reference model, sweeps the release of RST_N across one CLK54 period and fails on any output still unknown after reset. The logic phases bench simulates the whole logic at transistor level at every corner (the gap and CLK54 to path B rows above). The kit's stock OpenROAD flow routes the logic and times it at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate (the note Logic flow).
+
+| Row | Limit | Figure |
+|---|---|---|
+| Logic bench failures, RTL and gates | 0 | 0 |
+| Outputs unknown after reset | 0 | 0 |
+| Routing violations after detailed routing | 0 | 0 |
+| Worst setup and data-check slack, slow and fast | 0 ns or more | 0.028 ns (fast) |
+| Worst hold slack, slow and fast | 0 ns or more | 0.125 ns (fast) |
+
+The gaps between the halves are data checks of 0.25 ns between every switch line that turns off and every line of the next half that turns on, and the worst of them sets the setup slack. At the fast corner the drivers of the delayed phase take about 0.2 ns longer than those of the early phase, so the delay line has a second delay cell in its second step (the note Phase gap at the fast corner). CLK54 reaches path B's top-plate switch gates in 1.17 ns at the slow corner with the derate, within the 2 ns that keeps path B's sample ahead of the DAC update.
+
 ## Plots
 
-The plots are made by `make datasheet-plots` (`tools/datasheet_plots.py`) from the run folders of a sign-off run, the whole-circuit runs for the transistors and the model bench's block runs for the model. Those committed here come from the whole-circuit runs of a CI sign-off run whose figures are the same as the final CI's, and from the model bench at each corner (`signoff sim signoff/nitfir2.toml model`).
+The plots are made by `make datasheet-plots` (`tools/datasheet_plots.py`) from the run folders of a sign-off run, the whole-circuit runs for the transistors and the model bench's block runs for the model. Those committed here come from the run folders of the final CI's sign-off run.
 
 ![Frequency response](datasheet/response.png)
 
@@ -134,7 +149,7 @@ The output spectrum of the multitone record at tt (128 samples), with the 4.22 M
 
 ![THD at ss_cold](datasheet/thd_ss_cold.png)
 
-The THD record at ss_cold, the worst corner, with 2.11 MHz at 0.8 Vpp differential. The third harmonic sets the THD (-67.0 dB). The image of the tone at 24.89 MHz is not a harmonic.
+The THD record at ss_cold, the worst corner, with 2.11 MHz at 0.8 Vpp differential. The third harmonic sets the THD (-67.5 dB). The image of the tone at 24.89 MHz is not a harmonic.
 
 ![Tap reads](datasheet/taps.png)
 
@@ -142,7 +157,7 @@ Each tap read in test mode at tt, as the error against its quantised design valu
 
 ![Multiplexer switching at ss_cold](datasheet/switching_ss_cold.png)
 
-The output around a sampling instant of path A at ss_cold, in the middle of the multitone record, with both path outputs. The benches read the output at the instant (0 ns). About 2 ns later path A's multiplexer switch opens and the differential output steps by a few millivolts and the common mode by about 50 mV, until path B connects and the output settles to the next sample (finding C7 of the design review). Over the whole record at ss_cold this step is at most 5.5 mV differential. The model carries the step as mux_step_v from its block run, which holds the path side with ideal sources and reads 57 to 71 mV, so the model overstates it.
+The output around a sampling instant of path A at ss_cold, in the middle of the multitone record, with both path outputs. The benches read the output at the instant (0 ns). About 2 ns later path A's multiplexer switch opens, and the differential output steps by a few millivolts and the common mode by up to 60 mV, until path B connects and the output settles to the next sample (finding C7 of the design review). Over the whole record at ss_cold this step is 3.3 mV differential in the median and 5.5 mV at most. The model carries the step as mux_step_v from its block run, which holds the path side with ideal sources and reads 57 to 71 mV, so the model overstates it.
 
 ![OTA layout](ota_layout.png)
 

@@ -1,6 +1,6 @@
 # Simulation cost
 
-A whole-circuit run simulates 2.63 us: 0.25 us of start-up from the operating point and the 128 output samples of the record. The circuit has 605 PSP devices at transistor level with the lean logic view, and with eight runs side by side a device costs about 14 us of CPU for every Newton iteration, so a run costs about 8 ms an iteration. This note records where that time goes, what we tried to bring a run under the 10 CPU-minutes that the plan budgets, and what the sign-off run costs.
+A whole-circuit run simulates 2.63 us: 0.25 us of start-up from the operating point and the 128 output samples of the record. The circuit has 613 PSP devices at transistor level with the lean logic view, and with eight runs side by side a device costs about 14 us of CPU for every Newton iteration, so a run costs about 8 ms an iteration. This note records where that time goes, what we tried to bring a run under the 10 CPU-minutes that the plan budgets, and what the sign-off run costs.
 
 ## Where the time goes
 
@@ -28,7 +28,7 @@ These CPU figures were taken with five to eight other runs on the machine, and t
 
 ## Views
 
-The whole-circuit decks run a lean view of the logic (`build/logic/nitfir2_logic_lean.spice`). It differs from the full view in three places. The 44 lines that the sequencer gates in d_cosim (transfer, summing-node reset, output short, CMFB clocks and CMFB reset) are driven by their bridges directly, without the kit inverter that follows each bridge in the full view. The plan allows this for the controls that no sampling edge depends on. The two flops of the reset synchroniser run as XSPICE flops, because after the release they only load CLK54. The CLK54 divider runs as an XSPICE flop too, with the kit flop's 250 ps from CLK54 to h at tt. Every phase and DACCLK follow h, so the spread of that delay over the corners (180 ps at ff_cold to 400 ps at ss_cold in the full view) moves them all together and changes no interval between two edges. The gate in front of the divider, the delay line, the phase gates and the drivers of the sampling, bottom-plate, bottom-plate short, multiplexer and DACCLK lines stay at transistor level, so every sampling edge is real at every corner. The lean view has 226 MOS against 412.
+The whole-circuit decks run a lean view of the logic (`build/logic/nitfir2_logic_lean.spice`). It differs from the full view in three places. The 44 lines that the sequencer gates in d_cosim (transfer, summing-node reset, output short, CMFB clocks and CMFB reset) are driven by their bridges directly, without the kit inverter that follows each bridge in the full view. The plan allows this for the controls that no sampling edge depends on. The two flops of the reset synchroniser run as XSPICE flops, because after the release they only load CLK54. The CLK54 divider runs as an XSPICE flop too, with the kit flop's 250 ps from CLK54 to h at tt. Every phase and DACCLK follow h, so the spread of that delay over the corners (180 ps at ff_cold to 400 ps at ss_cold in the full view) moves them all together and changes no interval between two edges. The gate in front of the divider, the delay line, the phase gates and the drivers of the sampling, bottom-plate, bottom-plate short, multiplexer and DACCLK lines stay at transistor level, so every sampling edge is real at every corner. The lean view has 234 MOS against 420, with the delay line's second delay cell (the note Phase gap at the fast corner).
 
 In the lean view the bridged lines switch 0 to 120 ps earlier than through their inverters at tt (logic_phases on both views). The logic_phases bench keeps the full view, so the gap and delay rows judge the kit cells.
 
@@ -38,25 +38,29 @@ The lines that rest high pass a 1 ps XSPICE inverter on their way to the bridges
 
 ## Whole-circuit runs
 
-The table gives each bench of the final CI run (`.ci/run` on a clean clone, 8 cores, with the lean view and the extracted OTA). The CPU figures are the cpu_s that each deck prints, taken with eight runs side by side. Points and iterations are ngspice's transient counts. ota_loop and cmref_loop are AC benches and have none.
+The table gives each bench of the last full CI run (`.ci/run` on a clean clone, 8 cores, with the lean view, the delay line's second delay cell and the extracted OTA). The CPU figures are the cpu_s that each deck prints, taken with eight runs side by side. Points and iterations are ngspice's transient counts. ota_loop and cmref_loop are AC benches and have none.
 
 | Bench | Runs | CPU a run | Points a run | Iterations a run |
 |---|---|---|---|---|
-| multitone, 4 corners and 8 mismatch samples | 12 | 952 to 1195 s (tt 1162 s) | 39,266 to 40,300 | 140,066 to 144,553 |
-| thd, 4 corners | 4 | 1000 to 1019 s | 39,996 to 41,094 | 144,727 to 147,273 |
-| taps, 8 taps at tt | 8 | 117 to 128 s | 5,182 to 5,326 | 18,334 to 18,832 |
-| startup, 4 corners | 4 | 317 to 332 s | 11,911 to 12,057 | 43,121 to 44,559 |
-| logic_phases, full view | 4 | 61 to 97 s | 5,078 to 5,414 | 14,857 to 16,050 |
-| cmref_loop | 4 | 159 to 291 s | | |
-| ota_loop | 4 | 40 to 56 s | | |
+| multitone, 4 corners and 8 mismatch samples | 12 | 1130 to 1180 s (tt 1151 s) | 40,295 to 41,664 | 145,751 to 151,162 |
+| thd, 4 corners | 4 | 1182 to 1222 s | 41,379 to 42,596 | 149,643 to 153,667 |
+| taps, 8 taps at tt | 8 | 172 to 182 s | 5,407 to 5,550 | 19,193 to 19,740 |
+| startup, 4 corners | 4 | 341 to 348 s | 12,350 to 12,466 | 44,791 to 46,334 |
+| logic_phases, full view | 4 | 84 to 90 s | 5,185 to 5,495 | 15,318 to 16,436 |
+| cmref_loop | 4 | 161 to 305 s | | |
+| ota_loop | 4 | 57 to 71 s | | |
+| model, block runs | 4 | 33 to 42 s | | |
+| flow, on 2 cores | 1 | 203 s of wall time | | |
 
-Against the first circuit's full view (1416 s, 48,770 points and 175,415 iterations for multitone at tt), the lean view with the XSPICE divider and both groups of bridged lines ramping together takes 19% fewer points and 20% fewer iterations. A whole-circuit run still costs about 19 CPU-minutes at tt (1162 s for multitone), twice the 10 CPU-minutes budgeted, and cpu_budget stays open in the pending list after the three recorded attempts above (chgtol=1e-13, chgtol=1e-12 and xtrtol=7).
+The multitone post runs the model's block decks again at each corner for the model's agreement, which adds about 35 s to those four runs. The second delay cell added 8 MOS and about 4% more iterations (multitone at tt 147,026 against 140,916). A whole-circuit run still costs about 19 CPU-minutes at tt, twice the 10 CPU-minutes budgeted, and cpu_budget stays open in the pending list after the three recorded attempts above (chgtol=1e-13, chgtol=1e-12 and xtrtol=7).
 
 ## Sign-off run
 
-The final CI took 2902 s (48.4 minutes) on 8 cores. The specification runs of the filter took 2729 s and the planted fault, which runs the eight taps again, 156 s. The build took 15 s, and the tests ran beside the sign-off runs and passed in 99 s. The OTA's own configuration ran beside them on two cores and passed in about 4 minutes. The filter's runs add up to about 22,000 CPU-seconds. A CI run of the same design an hour before, whose commit differed only in the name of an XSPICE model, took 52.4 minutes with the same figures, points and iterations.
+The last full CI run took 63.6 minutes on 8 cores. Its specification runs took 3169 s and its four planted faults 628 s. The faults start only once every specification run has ended, and signoff gives each of them an equal share of the cores, 8 // 4 = 2. So the eight tap runs of the uncrossed-tap fault ran two at a time and took 10 minutes, while the other three faults (the model bench at four corners, the flow and the logic bench) had ended after 3 minutes. That fault is now aimed at the model bench's path gain, whose block runs deliver every tap of a bank, and which reads it in under 2 minutes on its two cores. The faults should then take about as long as the flow's run, under 4 minutes, and CI about 57 minutes.
 
-signoff starts the runs of a configuration in the order of its rows, with the specification's rows first, so the 16 whole-circuit runs come first and fill the 8 cores in two waves of about 20 minutes. The short benches follow, and the last of them sets the end. The CI before these changes took 61.2 minutes. Four changes brought it under the 60 minutes budgeted. The iterations are ngspice's counts, which do not depend on the machine's speed.
+signoff starts the runs of a configuration in the order of its rows, with the specification's rows first, so the 16 whole-circuit runs come first and fill the 8 cores in two waves of about 20 minutes. In the last full run the first wave ended at 23 minutes and the second at 44. The short benches follow, and the last of them ended at 53 minutes. The filter's runs add up to about 24,900 CPU-seconds, so the specification runs cannot end much before 52 minutes on 8 cores however they are ordered. The margin under 60 minutes is therefore small, and the machine's own speed moves CI by about 20% (the taps took 9.5 ms an iteration in this run against 6.5 ms in the one before). The iterations are ngspice's counts, which do not depend on the machine's speed.
+
+Earlier changes brought the CI of the design without the model, the flow and their faults from 61.2 to 48.4 minutes:
 
 | Change | Saving |
 |---|---|
@@ -64,7 +68,3 @@ signoff starts the runs of a configuration in the order of its rows, with the sp
 | both groups of bridged lines ramping at one instant (see Views) | 3% fewer iterations in a whole-circuit run |
 | the cmref rows ahead of the logic phase rows in the configuration | the cmref_loop runs, up to 5.5 minutes, no longer start last |
 | the tests beside the sign-off runs instead of ahead of them | the minute and a half of the tests |
-
-Against the CI before, as the README gave it, THD moved by up to 0.2 dB (ff_cold), the startup error by up to 0.6 mV (ff_cold, 9.5 to 10.1 mV), the reset residue by up to 0.0007% (ss_cold, 0.0165 to 0.0158%), the record's common-mode drift by up to 0.05 mV and the phase gap by up to 0.004 ns. Every other figure moved by at most one in its last printed digit.
-
-The machine's own speed moves CI by about 20%. The two CI runs before these changes took 55.5 and 61.2 minutes, and their multitone runs at tt 6.8 and 8.4 ms an iteration. In the final run the multitone run at tt, in the first wave, took 8.2 ms an iteration, and the thd run at tt, in the second, 7.0 ms.
