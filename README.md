@@ -64,7 +64,7 @@ nitfir2 ends in SIGNOFF OPEN. Every row is met except the project's own offset t
 
 The 27 MHz tone that the two paths' offsets make misses the project's own -40 dB in mismatch sample 6 (-39.0 dB), because nothing cancels the OTA offset. The model puts it at -34.0 dB at 3 sigma over 1000 draws (the note Model records), so the row needs offset cancellation, which stands in the pending list. The same offsets give the mismatch samples function errors of -29.7 to -41.7 dB, which no row holds. signoff notes that the operating point of startup at ff_cold converged only by ngspice's transient fallback. That deck starts from zero supplies with RST_N low, which clears every register, and the figure is taken many clock periods later.
 
-The OTA's layout is 63.6 by 109.4 um (6958 um2), shown in `doc/ota_layout.png`. The crossings of the corners (fast and hot at 1.08 V, passives against transistors, and the DAC updating 3 and 5 ns after DACCLK) are run by `make crossings` outside CI. Every row was met there before the delay line got its second delay cell, and the note Crossings has the figures. They have not been run again since.
+The OTA's layout is 63.6 by 109.4 um (6958 um2), shown in `doc/ota_layout.png`. The crossings of the corners (fast and hot at 1.08 V, passives against transistors, and the DAC updating 3 and 5 ns after DACCLK) are run by `make crossings` outside CI. Every row is met there, with the delay line's second delay cell, and the note Crossings has the figures. With the DAC 5 ns late at ss_cold the model's image rejection is 6.6 dB below the transistors' 62.7 dB, because the model has no DAC timing. No row holds the model's agreement at the crossings.
 
 A whole-circuit run takes about 19 CPU-minutes at tt, against the 10 budgeted, and the item cpu_budget stands in the pending list. The last full CI run took 63.6 minutes on 8 cores, over the 60 budgeted, because the tap fault's eight runs got two cores. That fault is now aimed at the model bench, which is expected to bring CI to about 57 minutes. The note Simulation cost has the details and the cost of each bench. The notes in `doc/failures/` explain each design failure, and the Design review keeps the reviews of the plan and of the circuit.
 

@@ -87,7 +87,7 @@ The sign-off run also simulates the whole circuit in eight fixed-seed mismatch s
 | 27 MHz offset tone against 0.4 V (own) | -40 dB or less | -57.9 to -39.0 dB, missed in sample 6 |
 | Function error | no row | -41.7 to -29.7 dB |
 
-The two paths have their own OTA, and the difference of the two offsets makes a tone at half the output rate (27 MHz). Nothing cancels the OTA offset yet, so this tone misses the project's own -40 dB limit in sample 6 (-39.0 dB), and that row stands in the pending list. The model puts it at -34.0 dB at 3 sigma over 1000 draws (the note Model records, parameters from the block runs at tt), and the note Offset tone has the transistor-level estimate of -35.7 dB. Offset cancellation stands in the pending list. The same offsets give the samples their function errors, whose DC part a transmit I channel sees as carrier leakage.
+The two paths have their own OTA, and the difference of the two offsets makes a tone at half the output rate (27 MHz). Nothing cancels the OTA offset yet, so this tone misses the project's own -40 dB limit in sample 6 (-39.0 dB). The model puts it at -34.0 dB at 3 sigma over 1000 draws (the note Model records, parameters from the block runs at tt), and the note Offset tone has the transistor-level estimate of -35.7 dB. The row and the offset cancellation that it needs stand in the pending list. The same offsets give the samples their function errors, whose DC part a transmit I channel sees as carrier leakage.
 
 ## Crossings
 
@@ -115,7 +115,7 @@ The noise is an estimate from .noise plus kT/C, since ngspice has no periodic no
 | Frozen on CF at the end of reset | 61.4 uV | 93.1 uV | 201.5 uV | 45.0 uV |
 | Total | 170.9 uV | 204.7 uV | 231.0 uV | 162.3 uV |
 
-At ss_cold the noise frozen on CF dominates. The OTA stays active while its outputs are shorted, so its noise reaches CF amplified by about gm times the output short's resistance, which is largest at ss_cold. The design review's finding 7 predicted this part. The total is within 19 uV of the 250 uV limit there.
+At ss_cold the noise frozen on CF dominates. As the design review's finding 7 describes, the OTA stays active while its outputs are shorted, so its own noise reaches CF amplified by about gm times the output short's resistance, and the output short is weakest at ss_cold. The total is within 19 uV of the 250 uV limit there.
 
 The model's image rejection is 56.1 dB at every corner, because its two paths are the same cells with nominal capacitors and so differ in nothing. The transistors read 55.4 to 56.2 dB, 0.08 to 0.71 dB away. Their two paths are not exactly alike, since path B's switches take other gates and wires than path A's, and we have not separated that difference further. The model also reads 0.02 to 0.04 dB less droop than the transistors.
 
