@@ -45,7 +45,7 @@ nitfir2 ends in SIGNOFF OPEN. Every row is met except the project's own offset t
 | Model passband, largest deviation (own) | model | within 0.3 dB | 0.014 dB | 0.028 dB | 0.010 dB | 0.009 dB | met |
 | Model image rejection (own) | model | 40 dB or more | 56.1 dB | 56.1 dB | 56.1 dB | 56.1 dB | met |
 | Model function error (own) | model | -30 dB or less | -56.2 dB | -50.0 dB | -59.1 dB | -59.4 dB | met |
-| Path DC gain of the model's block run (own) | transistors, block run | within 0.3 dB | -0.017 dB | -0.029 dB | -0.011 dB | -0.013 dB | met |
+| Path DC gain of the model's block run (own) | transistors, block run | within 0.3 dB | -0.017 dB | -0.029 dB | -0.011 dB | -0.015 dB | met |
 | Reset residue of the model's block run (own) | transistors, block run | 0.02% or less | 0.0013% | 0.0048% | 0.0064% | 0.0024% | met |
 | Supply power at 1.2 V and 27 C | transistors | 6 mW or less | 3.73 mW | | | | met |
 | Tap read in test mode, worst of eight | transistors | within 1.5% of the largest tap | 0.46% | | | | met |
@@ -66,7 +66,7 @@ The 27 MHz tone that the two paths' offsets make misses the project's own -40 dB
 
 The OTA's layout is 63.6 by 109.4 um (6958 um2), shown in `doc/ota_layout.png`. The crossings of the corners (fast and hot at 1.08 V, passives against transistors, and the DAC updating 3 and 5 ns after DACCLK) are run by `make crossings` outside CI. Every row is met there, with the delay line's second delay cell, and the note Crossings has the figures. With the DAC 5 ns late at ss_cold the model's image rejection is 6.6 dB below the transistors' 62.7 dB, because the model has no DAC timing. No row holds the model's agreement at the crossings.
 
-A whole-circuit run takes about 19 CPU-minutes at tt, against the 10 budgeted, and the item cpu_budget stands in the pending list. The last full CI run took 63.6 minutes on 8 cores, over the 60 budgeted, because the tap fault's eight runs got two cores. That fault is now aimed at the model bench, which is expected to bring CI to about 57 minutes. The note Simulation cost has the details and the cost of each bench. The notes in `doc/failures/` explain each design failure, and the Design review keeps the reviews of the plan and of the circuit.
+A whole-circuit run takes about 18 CPU-minutes at tt, against the 10 budgeted, and the item cpu_budget stands in the pending list. The final CI took 48.4 minutes on 8 cores, within the 60 budgeted, with 5 to 14 minutes of margin depending on the machine's speed. The note Simulation cost has the details and the cost of each bench. The notes in `doc/failures/` explain each design failure, and the Design review keeps the reviews of the plan and of the circuit.
 
 ## Tools
 

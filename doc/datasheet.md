@@ -72,7 +72,7 @@ Every figure in this table comes from the sign-off run of the final CI (`.ci/run
 | Model passband, largest deviation (own) | model | within 0.3 dB | 0.014 dB | 0.028 dB | 0.010 dB | 0.009 dB |
 | Model image rejection (own) | model | 40 dB or more | 56.1 dB | 56.1 dB | 56.1 dB | 56.1 dB |
 | Model function error (own) | model | -30 dB or less | -56.2 dB | -50.0 dB | -59.1 dB | -59.4 dB |
-| Path DC gain of the block run (own) | transistors, block run | within 0.3 dB | -0.017 dB | -0.029 dB | -0.011 dB | -0.013 dB |
+| Path DC gain of the block run (own) | transistors, block run | within 0.3 dB | -0.017 dB | -0.029 dB | -0.011 dB | -0.015 dB |
 | Reset residue of the block run (own) | transistors, block run | 0.02% or less | 0.0013% | 0.0048% | 0.0064% | 0.0024% |
 
 The stretch rows are met as well: image rejection is above 50 dB and THD below -60 dB at every corner. The THD at ss_cold is the worst, and its spectrum is shown below. The power row is the thd run's supply power at tt.

@@ -38,27 +38,31 @@ The lines that rest high pass a 1 ps XSPICE inverter on their way to the bridges
 
 ## Whole-circuit runs
 
-The table gives each bench of the last full CI run (`.ci/run` on a clean clone, 8 cores, with the lean view, the delay line's second delay cell and the extracted OTA). The CPU figures are the cpu_s that each deck prints, taken with eight runs side by side. Points and iterations are ngspice's transient counts. ota_loop and cmref_loop are AC benches and have none.
+The table gives each bench of the final CI (`.ci/run` on a clean clone, 8 cores, with the lean view, the delay line's second delay cell and the extracted OTA). The CPU figures are the cpu_s that each deck prints, taken with eight runs side by side. Points and iterations are ngspice's transient counts. ota_loop and cmref_loop are AC benches and have none.
 
 | Bench | Runs | CPU a run | Points a run | Iterations a run |
 |---|---|---|---|---|
-| multitone, 4 corners and 8 mismatch samples | 12 | 1130 to 1180 s (tt 1151 s) | 40,295 to 41,664 | 145,751 to 151,162 |
-| thd, 4 corners | 4 | 1182 to 1222 s | 41,379 to 42,596 | 149,643 to 153,667 |
-| taps, 8 taps at tt | 8 | 172 to 182 s | 5,407 to 5,550 | 19,193 to 19,740 |
-| startup, 4 corners | 4 | 341 to 348 s | 12,350 to 12,466 | 44,791 to 46,334 |
-| logic_phases, full view | 4 | 84 to 90 s | 5,185 to 5,495 | 15,318 to 16,436 |
-| cmref_loop | 4 | 161 to 305 s | | |
-| ota_loop | 4 | 57 to 71 s | | |
-| model, block runs | 4 | 33 to 42 s | | |
-| flow, on 2 cores | 1 | 203 s of wall time | | |
+| multitone, 4 corners and 8 mismatch samples | 12 | 1039 to 1099 s (tt 1081 s) | 40,295 to 41,664 | 145,751 to 151,162 |
+| thd, 4 corners | 4 | 1042 to 1069 s | 41,379 to 42,596 | 149,643 to 153,667 |
+| taps, 8 taps at tt | 8 | 154 to 170 s | 5,407 to 5,550 | 19,193 to 19,740 |
+| startup, 4 corners | 4 | 302 to 310 s | 12,350 to 12,466 | 44,791 to 46,334 |
+| logic_phases, full view | 4 | 67 to 78 s | 5,185 to 5,495 | 15,318 to 16,436 |
+| cmref_loop | 4 | 151 to 272 s | | |
+| ota_loop | 4 | 43 to 57 s | | |
+| model, block runs | 4 | 24 to 36 s | | |
+| flow, on 2 cores | 1 | 177 s of wall time | | |
 
-The multitone post runs the model's block decks again at each corner for the model's agreement, which adds about 35 s to those four runs. The second delay cell added 8 MOS and about 4% more iterations (multitone at tt 147,026 against 140,916). A whole-circuit run still costs about 19 CPU-minutes at tt, twice the 10 CPU-minutes budgeted, and cpu_budget stays open in the pending list after the three recorded attempts above (chgtol=1e-13, chgtol=1e-12 and xtrtol=7).
+The multitone post runs the model's block decks again at each corner for the model's agreement, which adds about 35 s to those four runs. The second delay cell added 8 MOS and about 4% more iterations (multitone at tt 147,026 against 140,916). A whole-circuit run still costs about 18 CPU-minutes at tt (1081 s), against the 10 CPU-minutes budgeted, and cpu_budget stays open in the pending list after the three recorded attempts above (chgtol=1e-13, chgtol=1e-12 and xtrtol=7).
 
 ## Sign-off run
 
-The last full CI run took 63.6 minutes on 8 cores. Its specification runs took 3169 s and its four planted faults 628 s. The faults start only once every specification run has ended, and signoff gives each of them an equal share of the cores, 8 // 4 = 2. So the eight tap runs of the uncrossed-tap fault ran two at a time and took 10 minutes, while the other three faults (the model bench at four corners, the flow and the logic bench) had ended after 3 minutes. That fault is now aimed at the model bench's path gain, whose block runs deliver every tap of a bank, and which reads it in under 2 minutes on its two cores. The faults should then take about as long as the flow's run, under 4 minutes, and CI about 57 minutes.
+The final CI took 48.4 minutes on 8 cores. The specification runs of the filter took 2755 s and the four planted faults 130 s. The tests ran beside the sign-off runs and passed, and the OTA's own configuration ran beside them on two cores and passed in about 5 minutes.
 
-signoff starts the runs of a configuration in the order of its rows, with the specification's rows first, so the 16 whole-circuit runs come first and fill the 8 cores in two waves of about 20 minutes. In the last full run the first wave ended at 23 minutes and the second at 44. The short benches follow, and the last of them ended at 53 minutes. The filter's runs add up to about 24,900 CPU-seconds, so the specification runs cannot end much before 52 minutes on 8 cores however they are ordered. The margin under 60 minutes is therefore small, and the machine's own speed moves CI by about 20% (the taps took 9.5 ms an iteration in this run against 6.5 ms in the one before). The iterations are ngspice's counts, which do not depend on the machine's speed.
+signoff starts the runs of a configuration in the order of its rows, with the specification's rows first, so the 16 whole-circuit runs come first and fill the 8 cores in two waves. In the final CI the first wave ended at 19.6 minutes and the second at 37.4. The short benches follow, and the last of them ended at 45.8 minutes. The filter's runs add up to about 21,500 CPU-seconds, so the specification runs cannot end much sooner on 8 cores however they are ordered.
+
+The faults start only once every specification run has ended, and signoff gives each of them an equal share of the cores, 8 // 4 = 2. In the full run before the final one the uncrossed-tap fault was still aimed at the eight tap runs, which then ran two at a time and took 10.5 minutes, so CI took 63.6 minutes. That fault is now aimed at the model bench's path gain, whose block runs deliver every tap of a bank, and the four faults took about as long as the flow's run.
+
+The machine's own speed moves CI by about 20%. The multitone run at tt took 1081 s in the final CI and 1151 s in the run before, with the same 147,026 iterations, and the taps 154 to 170 s against 172 to 182 s. The margin under 60 minutes is therefore about 5 to 14 minutes. The iterations are ngspice's counts, which do not depend on the machine's speed.
 
 Earlier changes brought the CI of the design without the model, the flow and their faults from 61.2 to 48.4 minutes:
 
