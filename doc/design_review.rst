@@ -232,6 +232,12 @@ findings below were fixed in the plan and in the circuit.
      - The bench DAC takes each sample a fixed delay after the simulated
        DACCLK rises, 3 ns in the corner runs and 5 ns in a crossing.
      - The DAC-delay crossing at ss_cold and ss_hot (the note Crossings).
+   * - C9
+     - The datasheet did not name the DAC source, and a slower source slows
+       path A's tracking of each update.
+     - minor
+     - The datasheet names 250 ohm and 0.5 pF on each input.
+     - No bench uses another source.
 
 Review of the buffered references
 ---------------------------------

@@ -39,6 +39,9 @@ In test mode (TE high) only the transfer switches of the tap selected on SEL[2:0
 | CLK54 | 54 MHz |
 | DAC update | 3 to 5 ns after the rising edge of DACCLK |
 | Load | 1 pF on each output |
+| DAC source | 250 ohm and 0.5 pF on each input |
+
+Every result in this datasheet is for this source. A higher source resistance slows path A's sampling of each DAC update, and a source of 2 kohm on each input fails the function-error row at ss_cold.
 
 The four sign-off corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the passives at their worst case on the slow corners and their best case on the fast one.
 
